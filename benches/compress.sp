@@ -4,18 +4,18 @@
 .include fixture.spice
 
 * Drive steps of 1 ns, -40 dBm then -30 to -8 dBm available, as the EMF
-* behind 50 ohm. The envelope ramps over 50 ps between steps.
+* behind 50 ohm. The envelope ramps over the first 50 ps of each step.
 .param dirv=0 drive_a=1 drive_b=0
 Vdir dsrc 0 {dirv*vdd}
 Venvelope envelope 0 pwl(
-+ 0 0.0063246 0.95n 0.0063246 1n 0.02 1.95n 0.02 2n 0.025179 2.95n 0.025179
-+ 3n 0.031698 3.95n 0.031698 4n 0.039905 4.95n 0.039905 5n 0.050238
-+ 5.95n 0.050238 6n 0.056368 6.95n 0.056368 7n 0.063246 7.95n 0.063246
-+ 8n 0.070963 8.95n 0.070963 9n 0.079621 9.95n 0.079621 10n 0.089337
-+ 10.95n 0.089337 11n 0.10024 11.95n 0.10024 12n 0.11247 12.95n 0.11247
-+ 13n 0.12619 13.95n 0.12619 14n 0.14159 14.95n 0.14159 15n 0.15887
-+ 15.95n 0.15887 16n 0.17825 16.95n 0.17825 17n 0.2 17.95n 0.2 18n 0.2244
-+ 18.95n 0.2244 19n 0.25179)
++ 0 0.0063246 1n 0.0063246 1.05n 0.02 2n 0.02 2.05n 0.025179 3n 0.025179
++ 3.05n 0.031698 4n 0.031698 4.05n 0.039905 5n 0.039905 5.05n 0.050238
++ 6n 0.050238 6.05n 0.056368 7n 0.056368 7.05n 0.063246 8n 0.063246
++ 8.05n 0.070963 9n 0.070963 9.05n 0.079621 10n 0.079621 10.05n 0.089337
++ 11n 0.089337 11.05n 0.10024 12n 0.10024 12.05n 0.11247 13n 0.11247
++ 13.05n 0.12619 14n 0.12619 14.05n 0.14159 15n 0.14159 15.05n 0.15887
++ 16n 0.15887 16.05n 0.17825 17n 0.17825 17.05n 0.2 18n 0.2 18.05n 0.2244
++ 19n 0.2244 19.05n 0.25179)
 Bsa srca 0 v = {drive_a}*v(envelope)*sin(2*pi*10g*time)
 Rsa srca rfa 50
 Bsb srcb 0 v = {drive_b}*v(envelope)*sin(2*pi*10g*time)

@@ -1,0 +1,43 @@
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix. Figures come from the
+run named in the entry.
+
+Low-frequency oscillation through the supply
+--------------------------------------------
+
+Seen
+   The first whole amplifier, with 28 dB of gain at 10 GHz, had Rollett K
+   below 1 and |S11| above 0 dB between 0.4 and 2.5 GHz (S-parameter run at
+   typical, schematic netlist, bond wire of 1 nH on VDD). With an ideal
+   supply K stayed above 200 over the whole sweep.
+
+Cause
+   The bond wire and about 15 pF of on-chip decoupling resonate near 1.3 GHz,
+   where VDD becomes a node of about 20 ohm. The four chokes all return to it,
+   so the output line drives the input line through the supply. Below the
+   band the chokes have little reactance, and the amplifier still had nearly
+   its full gain there.
+
+Fix
+   The decap cell damps the resonance with a second capacitor of 60 pF in
+   series with 3.7 ohm beside 38 pF. Every base resistor is 4 kohm divided by
+   its unit count, which puts the coupling high-pass at 1.5 to 2 GHz. The
+   outward and boost coupling capacitors were cut to 80 fF and 100 fF, which
+   lowers the gain to about 20 dB. K is now above 2.6 from 0.1 to 40 GHz at
+   all four corners (S-parameter run, schematic netlist).
+
+Bench supply current counted its own mirror
+-------------------------------------------
+
+Seen
+   The supply bench printed a mirror error of +7% at typical.
+
+Cause
+   The bench took the current of the supply source, which also feeds the
+   diode side of the bench's own PMOS current mirror (2 mA).
+
+Fix
+   The bench senses the amplifier's VDD pin on its own and adds the iref
+   current, so the supply current is that of the IP alone.

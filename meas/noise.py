@@ -1,0 +1,81 @@
+"""Noise figure from .noise"""
+import math
+import re
+import sys
+
+from .common import MeasError, need_file, read_lines, to_float
+
+# Port resistors of the noise deck: the driven source and the output load.
+PORTS = {"fwd": ("rsa", "rsb"), "rev": ("rsb", "rsa")}
+TOP = 5
+
+
+def read_print_all(folder, name):
+    """Lines 'key = value' of ngspice's print all, as (key, value) pairs."""
+    path = need_file(folder, name)
+    pairs = []
+    for number, line in enumerate(read_lines(path), 1):
+        key, equals, value = line.partition(" = ")
+        if not equals:
+            raise MeasError(f"{path}:{number}: expected 'key = value', got {line[:60]!r}")
+        pairs.append((key.strip(), to_float(value.strip(), f"{path}:{number}")))
+    return path, pairs
+
+
+def device_totals(path, pairs):
+    """Output noise densities (V/sqrt(Hz)) of whole devices.
+
+    ngspice lists each device's total as onoise_NAME and its parts as
+    onoise_NAME_PART, where a part name may repeat, so a key that extends
+    another key is a part.
+    """
+    densities = sorted((key[len("onoise_"):], value) for key, value in pairs if key.startswith("onoise_"))
+    totals = {}
+    for name, value in densities:
+        if any(name.startswith(other + "_") for other in totals):
+            continue
+        if name in totals:
+            raise MeasError(f"{path}: key 'onoise_{name}' given twice")
+        totals[name] = value
+    if "spectrum" not in totals:
+        raise MeasError(f"{path}: missing key 'onoise_spectrum'")
+    return totals
+
+
+def group_of(device):
+    """Collapse the unit index of repeated instances: xa1.xi7.xq -> xa1.xi*.xq."""
+    path = re.sub(r"^[a-z]\.(xdut\.)?(xcore\.)?", "", device)
+    return re.sub(r"\.(x[a-z]+)\d+(?=\.)", r".\1*", path)
+
+
+def noise_figure(folder, direction):
+    path, pairs = read_print_all(folder, f"noise_{direction}.txt")
+    source, load = PORTS[direction]
+    totals = device_totals(path, pairs)
+    total = totals.pop("spectrum") ** 2
+    for port in (source, load):
+        if port not in totals:
+            raise MeasError(f"{path}: missing key 'onoise_{port}'")
+
+    # F is all output noise but the load's over the source resistor's own.
+    factor = (total - totals[load] ** 2) / totals[source] ** 2
+    if factor < 1 - 1e-6:
+        raise MeasError(f"{path}: noise factor {factor:.4g} is below 1")
+
+    # Report the largest groups of devices
+    groups = {}
+    for device, density in totals.items():
+        if device not in (source, load):
+            groups[group_of(device)] = groups.get(group_of(device), 0) + density ** 2
+    added = total - totals[source] ** 2 - totals[load] ** 2
+    print(f"{path.name}: largest of {len(groups)} noise groups, share of the added noise:", file=sys.stderr)
+    for name in sorted(groups, key=groups.get, reverse=True)[:TOP]:
+        print(f"  {name} {100 * groups[name] / added:.1f} %", file=sys.stderr)
+    return 10 * math.log10(factor)
+
+
+def run(folder):
+    return [
+        ("nf_fwd_db", noise_figure(folder, "fwd")),
+        ("nf_rev_db", noise_figure(folder, "rev")),
+    ]

@@ -1,0 +1,88 @@
+"""Noise figure bench"""
+import math
+
+import pytest
+
+
+def write_noise(path, source, load, others=(), extra=""):
+    """A print-all file: output densities (V/sqrt(Hz)) of the source, the load and other devices."""
+    total = math.sqrt(source ** 2 + load ** 2 + sum(density ** 2 for _, density in others))
+    lines = [f"inoise_spectrum = {total / 9:.10e}", f"onoise_spectrum = {total:.10e}"]
+    devices = [("rsa", source), ("rsb", load), *others]
+    for name, density in devices:
+        lines.append(f"onoise_{name} = {density:.10e}")
+        lines.append(f"onoise_{name}_thermal = {density:.10e}")
+        lines.append(f"onoise_{name}_1overf = 0.0000000000e+00")
+    path.write_text("\n".join(lines) + "\n" + extra)
+
+
+def swap(path):
+    """The same file with the ports exchanged, for the reverse direction."""
+    text = path.read_text().replace("rsa", "tmp").replace("rsb", "rsa").replace("tmp", "rsb")
+    path.write_text(text)
+
+
+def test_noise_figure_and_shares(tmp_path, run_meas):
+    # Added noise of three times the source's: F = 4, NF = 6.0206 dB.
+    others = [("q.xdut.xcore.xa1.xi1.xq.q1", 1.0), ("q.xdut.xcore.xa1.xi2.xq.q1", 1.0),
+              ("n.xdut.xcore.xtoa.xr.nr1", math.sqrt(0.5)), ("n.xdut.xcore.xa2.xrbi.nr1", math.sqrt(0.5))]
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3, others)
+    write_noise(tmp_path / "noise_rev.txt", 1.0, 0.3, others)
+    swap(tmp_path / "noise_rev.txt")
+    result = run_meas("noise", tmp_path)
+    assert result.code == 0, result.err
+    assert result["nf_fwd_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert result["nf_rev_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert "  xa1.xi*.xq.q1 66.7 %" in result.err.splitlines()
+
+
+def test_load_noise_is_left_out(tmp_path, run_meas):
+    # A loud load must not move the figure, a loud source lowers it.
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 5.0, [("r1", 1.0)])
+    write_noise(tmp_path / "noise_rev.txt", 2.0, 0.1, [("r1", 1.0)])
+    swap(tmp_path / "noise_rev.txt")
+    result = run_meas("noise", tmp_path)
+    assert result["nf_fwd_db"] == pytest.approx(3.0103, abs=1e-4)
+    assert result["nf_rev_db"] == pytest.approx(10 * math.log10(1.25), abs=1e-4)
+
+
+def test_reverse_source_is_rsb(tmp_path, run_meas):
+    # Read with the forward ports, this reverse file would give 10.8 dB.
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3, [("r1", 1.0)])
+    write_noise(tmp_path / "noise_rev.txt", 0.3, 1.0, [("r1", 1.0)])
+    result = run_meas("noise", tmp_path)
+    assert result["nf_rev_db"] == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_refuses_factor_below_one(tmp_path, run_meas):
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3)
+    (tmp_path / "noise_rev.txt").write_text("onoise_spectrum = 0.5\nonoise_rsa = 0.1\nonoise_rsb = 1.0\n")
+    result = run_meas("noise", tmp_path)
+    assert result.failed("noise_rev.txt", "below 1")
+
+
+def test_refuses_missing_port(tmp_path, run_meas):
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3)
+    (tmp_path / "noise_rev.txt").write_text("onoise_spectrum = 1e-9\nonoise_rsb = 1e-9\n")
+    result = run_meas("noise", tmp_path)
+    assert result.failed("noise_rev.txt", "onoise_rsa")
+
+
+def test_refuses_garbled_value(tmp_path, run_meas):
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3, extra="onoise_q1 = 1e-9V\n")
+    write_noise(tmp_path / "noise_rev.txt", 1.0, 0.3)
+    result = run_meas("noise", tmp_path)
+    assert result.failed("noise_fwd.txt", "not a number")
+
+
+def test_refuses_repeated_device(tmp_path, run_meas):
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3, [("q1", 1.0), ("q1", 2.0)])
+    write_noise(tmp_path / "noise_rev.txt", 1.0, 0.3)
+    result = run_meas("noise", tmp_path)
+    assert result.failed("noise_fwd.txt", "given twice")
+
+
+def test_refuses_missing_file(tmp_path, run_meas):
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3)
+    result = run_meas("noise", tmp_path)
+    assert result.failed("noise_rev.txt", "missing file")
