@@ -35,9 +35,10 @@ let unit_fwd_ma = 1000*tran1.idd_fwd/54
 let unit_rev_ma = 1000*idd_rev/54
 let mirror_error_fwd_pct = 100*(unit_fwd_ma/(iref_ma/4) - 1)
 let mirror_error_rev_pct = 100*(unit_rev_ma/(250*iref_rev) - 1)
+let mirror_error_pct = 0.5*(abs(mirror_error_fwd_pct) + abs(mirror_error_rev_pct) + abs(abs(mirror_error_fwd_pct) - abs(mirror_error_rev_pct)))
 let iref_pin_v = 0.5*(tran1.vref_fwd + vref_rev + abs(tran1.vref_fwd - vref_rev))
-let iref_headroom_v = tran1.vdd_fwd - tran1.vref_fwd
+let iref_headroom_v = 0.5*(tran1.vdd_fwd - tran1.vref_fwd + vdd_rev - vref_rev - abs(tran1.vdd_fwd - tran1.vref_fwd - vdd_rev + vref_rev))
 print idd_ma idd_fwd_ma idd_rev_ma iref_ma
-print unit_fwd_ma unit_rev_ma mirror_error_fwd_pct mirror_error_rev_pct
+print unit_fwd_ma unit_rev_ma mirror_error_fwd_pct mirror_error_rev_pct mirror_error_pct
 print iref_pin_v iref_headroom_v
 .endc

@@ -1,0 +1,134 @@
+* CAUDA bias block
+
+.include ../src/ind.spice
+
+* feed the supply through the bond wire
+Vsup vsup 0 {vdd}
+Lbond vsup vbond 1n
+Rbond vbond vdd 0.1
+
+* draw iref from a PMOS mirror on VDD
+* Rshift holds the diode side's drain 0.3 V above its gate, near the Vsd of
+* the output at the iref pin, so that iref stays within 4% of 2 mA down to
+* 0.15 V of headroom.
+Iset pgate 0 2m
+Rshift pdrain pgate 150
+XMREF pdrain pgate vdd vdd sg13_lv_pmos w=800u l=1u ng=80 as=155p ad=152p ps=851u pd=830.4u
+XMSRC isrc pgate vdd vdd sg13_lv_pmos w=800u l=1u ng=80 as=155p ad=152p ps=851u pd=830.4u
+Viref isrc iref 0
+
+* drive dir through 1 kohm, reverse from 20 ns and forward again from 121 ns
+Vdir dsrc 0 pulse(0 {vdd} 20n 1n 1n 100n 400n)
+Rdir dsrc dir 1k
+
+XDUT iref dir vbf vbr vdd 0 bias
+
+* load each line with 54 units as in the core
+XA1 oa ia vbf vbr 0 bdcell
+XA2 oa ia vbf vbr 0 bdcell
+XBO ia ib vbf vbr 0 boost
+XB2 ob ib vbr vbf 0 bdcell
+XB1 ob ib vbr vbf 0 bdcell
+
+* terminate the collector lines and feed them through 5 nH chokes
+XTOA oa 0 term
+XTIA ia 0 term
+XTIB ib 0 term
+XTOB ob 0 term
+XKOA koa oa ind l=5n
+XKIA kia ia ind l=5n
+XKIB kib ib ind l=5n
+XKOB kob ob ind l=5n
+VMOA vdd koa 0
+VMIA vdd kia 0
+VMIB vdd kib 0
+VMOB vdd kob 0
+XDC vdd 0 decap
+
+* integrate with Gear, which keeps the kit's MOS clear of timestep-too-small stops
+.options method=gear
+
+.control
+echo "bias: transient across both DIR edges"
+save v(vbf) v(vbr) v(iref) v(vdd) v(oa) v(ia) v(ib) v(ob) i(viref) i(vmoa) i(vmia) i(vmib) i(vmob)
+tran 0.1n 220n
+let icore = i(vmoa) + i(vmia) + i(vmib) + i(vmob)
+
+* read the settled bias, reverse before the second edge and forward at the end
+meas tran vbr_rev find v(vbr) at=119n > bias_meas.log
+meas tran vbf_rev find v(vbf) at=119n >> bias_meas.log
+meas tran viref_rev find v(iref) at=119n >> bias_meas.log
+meas tran vdd_rev find v(vdd) at=119n >> bias_meas.log
+meas tran iref_rev find i(viref) at=119n >> bias_meas.log
+meas tran icore_rev find icore at=119n >> bias_meas.log
+meas tran vbf_fwd find v(vbf) at=219n >> bias_meas.log
+meas tran vbr_fwd find v(vbr) at=219n >> bias_meas.log
+meas tran viref_fwd find v(iref) at=219n >> bias_meas.log
+meas tran vdd_fwd find v(vdd) at=219n >> bias_meas.log
+meas tran iref_fwd find i(viref) at=219n >> bias_meas.log
+meas tran icore_fwd find icore at=219n >> bias_meas.log
+
+* time the ramps between 10% and 90% of the on line
+let vbf_low = 0.1*vbf_fwd
+let vbf_high = 0.9*vbf_fwd
+let vbr_low = 0.1*vbr_rev
+let vbr_high = 0.9*vbr_rev
+meas tran vbr_rise trig v(vbr) val=$&vbr_low rise=1 td=20n targ v(vbr) val=$&vbr_high rise=1 td=20n >> bias_meas.log
+meas tran vbf_fall trig v(vbf) val=$&vbf_high fall=1 td=20n targ v(vbf) val=$&vbf_low fall=1 td=20n >> bias_meas.log
+meas tran vbf_rise trig v(vbf) val=$&vbf_low rise=1 td=120n targ v(vbf) val=$&vbf_high rise=1 td=120n >> bias_meas.log
+meas tran vbr_fall trig v(vbr) val=$&vbr_high fall=1 td=120n targ v(vbr) val=$&vbr_low fall=1 td=120n >> bias_meas.log
+
+* find the collector peak and its rise over the settled line at each edge
+let vc_peak_v = 0
+let vc_rise_v = 0
+foreach line oa ia ib ob
+  meas tran rest_first find v($line) at=19n >> bias_meas.log
+  meas tran peak_first max v($line) from=20n to=120n >> bias_meas.log
+  meas tran rest_second find v($line) at=119n >> bias_meas.log
+  meas tran peak_second max v($line) from=120n to=220n >> bias_meas.log
+  if peak_first gt vc_peak_v
+    let vc_peak_v = peak_first
+  end
+  if peak_second gt vc_peak_v
+    let vc_peak_v = peak_second
+  end
+  if peak_first - rest_first gt vc_rise_v
+    let vc_rise_v = peak_first - rest_first
+  end
+  if peak_second - rest_second gt vc_rise_v
+    let vc_rise_v = peak_second - rest_second
+  end
+end
+
+* report the figures
+echo "bias: figures"
+let iref_ma = 1e3*iref_fwd
+let unit_fwd_ma = 1e3*icore_fwd/54
+let unit_rev_ma = 1e3*icore_rev/54
+let mirror_error_fwd_pct = 100*(icore_fwd/54/(iref_fwd/4) - 1)
+let mirror_error_rev_pct = 100*(icore_rev/54/(iref_rev/4) - 1)
+let mirror_error_pct = abs(mirror_error_fwd_pct)
+if abs(mirror_error_rev_pct) gt mirror_error_pct
+  let mirror_error_pct = abs(mirror_error_rev_pct)
+end
+let iref_pin_v = viref_fwd
+if viref_rev gt viref_fwd
+  let iref_pin_v = viref_rev
+end
+let iref_headroom_v = vdd_fwd - viref_fwd
+if vdd_rev - viref_rev lt iref_headroom_v
+  let iref_headroom_v = vdd_rev - viref_rev
+end
+let von_fwd_v = vbf_fwd
+let von_rev_v = vbr_rev
+let voff_fwd_v = vbr_fwd
+let voff_rev_v = vbf_rev
+let vbr_rise_ns = 1e9*vbr_rise
+let vbf_fall_ns = 1e9*vbf_fall
+let vbf_rise_ns = 1e9*vbf_rise
+let vbr_fall_ns = 1e9*vbr_fall
+print iref_ma unit_fwd_ma unit_rev_ma mirror_error_fwd_pct mirror_error_rev_pct mirror_error_pct
+print iref_pin_v iref_headroom_v von_fwd_v von_rev_v voff_fwd_v voff_rev_v
+print vbr_rise_ns vbf_fall_ns vbf_rise_ns vbr_fall_ns vc_peak_v vc_rise_v
+.endc
+.end

@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -560 -560 0 0 {name=p1 lab=line}
+C {devices/iopin.sym} -560 -530 0 0 {name=p2 lab=vss}
+T {term: line termination} -560 -720 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} -300 -520 0 0 {name=RT w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} -300 -550 0 0 {name=l1 lab=line}
+C {devices/lab_pin.sym} -300 -490 0 0 {name=l2 lab=mid}
+C {sg13g2_pr/cap_cmim.sym} -300 -420 0 0 {name=CT[1:2] model=cap_cmim w=57e-6 l=57e-6 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} -300 -450 0 0 {name=l3 lab=mid}
+C {devices/lab_pin.sym} -300 -390 0 0 {name=l4 lab=vss}
+T {RT 50 ohm, the line impedance (rppd 4u/0.5u, 49.9 ohm simulated)} -220 -560 0 0 0.25 0.25 {}
+T {CT 2 x 4.9 pF (57u squares, under the kit's 75u MIM limit) to vss: blocks DC so the choke sets the collector bias; 1.6 ohm at 10 GHz} -220 -460 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -420 -500 0 0 {name=CWL model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} -420 -530 0 0 {name=l5 lab=line}
+C {devices/lab_pin.sym} -420 -470 0 0 {name=l6 lab=vss}
+T {Estimated wire loads (cparasitic, 0.15 fF/um), to be removed when the cell is drawn:
+3 fF on line (20 um)} -560 -340 0 0 0.25 0.25 {}
