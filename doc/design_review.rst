@@ -93,3 +93,92 @@ First review
      - The switchover bench prints collector and VDD peaks at every corner
        (row ``switch_vc_peak``), and the bias bench the ramp times and the
        collector rise.
+
+Review of the changed plan
+--------------------------
+
+The first whole-amplifier simulation changed the supply decoupling, the base
+resistors and the coupling capacitors, and fixed how the match figures are
+defined and how sign-off finds the core. A reviewer with only the
+specification and the changed plan worked cases through it by hand and with
+short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The kit allows at most 5625 um2 (75 um square) for one MIM. The
+       decap asked for 160 and 200 um squares and each termination for an
+       80 um square, and Magic's own rules do not flag it.
+     - blocks a clean layout
+     - Every large capacitor is an array of equal MIMs: the decap 5 and 8 of
+       70 um, each termination 2 of 57 um, each bias line 3 of 74 um.
+     - The schematics now. The kit's DRC of each leaf once drawn (the
+       layouts are on the pending list).
+   * - S2
+     - At a DIR change the old devices lose their current within about
+       1.5 ns while the new line charges for 8 to 10 ns, so the chokes see
+       nearly a step. With a 3 ns ramp the collector line rises 0.22 V at
+       fast_cold, above the plan's 0.16 V.
+     - large margin lost
+     - The bias cell ramps with rise time constants of 3.8 to 5.7 ns and
+       fall time constants of 5.8 to 8.8 ns. The collector rise is 0.13 V at
+       fast_cold (bias bench). A make-before-break order would add margin
+       and is left for the bias cell's next revision.
+     - Rows ``bias_vc_rise`` (at most 0.16 V) and ``switch_vc_peak`` (at most
+       1.6 V) at every corner.
+   * - S3
+     - The base resistors of 4 kohm per unit add noise: about 0.5 on the
+       noise factor against 4 kohm per device.
+     - stretch row missed by more
+     - None. With 8 and 12 kohm per unit the lowest K fell to 0.83 and 0.63
+       at fast_cold near 0.8 GHz (sparam bench, schematic), so the high-pass
+       stays. The noise figure is 5.9 dB at typical (noise bench).
+     - The noise bench and the rows ``nf_fwd``, ``nf_rev``.
+   * - S4
+     - Budget figures of the plan no longer matched the simulation: bias
+       line 0.91 V at slow_cold, S21 of 20 dB at typical, and a DIR change
+       that first removes 12 mA and then adds 8 mA on a line.
+     - note
+     - The datasheet gives the simulated figures.
+     - The datasheet, from the benches named there.
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Forward less reverse S21 held only to a maximum lets a large negative
+       difference pass: 14 dB forward and 16 dB reverse give -2 dB, under
+       1.0 dB. Unwrapped phases of 179 and -179 degrees give 358 degrees.
+     - blocks a requirement
+     - ``s21_delta_db`` and ``s21_delta_deg`` are magnitudes, and the phase
+       difference is wrapped into (-180, 180] first. The model error will be
+       the larger magnitude of the two directions.
+     - ``tests/test_meas_match.py`` (both orders, and 179 against -179
+       degrees), and the rows ``match_gain`` and ``match_phase``.
+   * - C2
+     - Once the core is drawn, a deck that includes the hand-written core
+       beside the extracted one defines ``core`` twice. ngspice keeps one and
+       only warns, so leaf cells joined by ideal wires could be reported as
+       extracted.
+     - blocks a requirement
+     - ``core`` is a listed cell of the sign-off configuration, so the tool
+       supplies it and drops the copy that a deck includes. Decks include only
+       the top level.
+     - ``tests/test_netlists.py``: every subcircuit is defined once across
+       the netlists, and decks include only the top level and the fixture.
