@@ -16,13 +16,25 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\**\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
 
-# Run every bench at typical and write the results table of the README
+# Run every bench at typical, write the results table of the README and
+# the datasheet plots
 sim: netlist
 	@for bench in $(BENCHES); do \
 	  echo "sim: $$bench at tt"; \
 	  signoff sim signoff/cauda.toml $$bench --corner tt || exit 1; \
 	done
 	python3 -m meas.table signoff/cauda.toml build/signoff README.md
+	python3 -m meas.plot build/signoff doc
+
+# Run the shortest benches once at the corner crossings outside CI
+CROSSINGS := fast_hot slow_fastpass fast_slowpass
+CROSSING_BENCHES := sparam supply bdcell boost bias
+crossings: netlist
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/signoff/crossings.$$bench.$$corner || exit 1; \
+	done; done
 
 # Unit tests, then every sign-off configuration in full
 test: netlist
@@ -39,4 +51,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all netlist sim test check clean
+.PHONY: all netlist sim crossings test check clean

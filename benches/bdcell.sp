@@ -1,6 +1,5 @@
-* bdcell block bench: unit current, Gm, gain, outward collector peak at 10 GHz
+* CAUDA bdcell block bench
 
-* signoff supplies the models, temperature, .param vdd and the cell netlists
 .include ../src/ind.spice
 .param lline=0.6n lchoke=5n
 

@@ -1,25 +1,10 @@
-* CAUDA bias block
+* CAUDA bias block bench
 
 .include ../src/ind.spice
+.include sources.spice
 
-* feed the supply through the bond wire
-Vsup vsup 0 {vdd}
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.1
-
-* draw iref from a PMOS mirror on VDD
-* Rshift holds the diode side's drain 0.3 V above its gate, near the Vsd of
-* the output at the iref pin, so that iref stays within 4% of 2 mA down to
-* 0.15 V of headroom.
-Iset pgate 0 2m
-Rshift pdrain pgate 150
-XMREF pdrain pgate vdd vdd sg13_lv_pmos w=800u l=1u ng=80 as=155p ad=152p ps=851u pd=830.4u
-XMSRC isrc pgate vdd vdd sg13_lv_pmos w=800u l=1u ng=80 as=155p ad=152p ps=851u pd=830.4u
-Viref isrc iref 0
-
-* drive dir through 1 kohm, reverse from 20 ns and forward again from 121 ns
+* reverse from 20 ns and forward again from 121 ns
 Vdir dsrc 0 pulse(0 {vdd} 20n 1n 1n 100n 400n)
-Rdir dsrc dir 1k
 
 XDUT iref dir vbf vbr vdd 0 bias
 
@@ -55,37 +40,37 @@ tran 0.1n 220n
 let icore = i(vmoa) + i(vmia) + i(vmib) + i(vmob)
 
 * read the settled bias, reverse before the second edge and forward at the end
-meas tran vbr_rev find v(vbr) at=119n > bias_meas.log
-meas tran vbf_rev find v(vbf) at=119n >> bias_meas.log
-meas tran viref_rev find v(iref) at=119n >> bias_meas.log
-meas tran vdd_rev find v(vdd) at=119n >> bias_meas.log
-meas tran iref_rev find i(viref) at=119n >> bias_meas.log
-meas tran icore_rev find icore at=119n >> bias_meas.log
-meas tran vbf_fwd find v(vbf) at=219n >> bias_meas.log
-meas tran vbr_fwd find v(vbr) at=219n >> bias_meas.log
-meas tran viref_fwd find v(iref) at=219n >> bias_meas.log
-meas tran vdd_fwd find v(vdd) at=219n >> bias_meas.log
-meas tran iref_fwd find i(viref) at=219n >> bias_meas.log
-meas tran icore_fwd find icore at=219n >> bias_meas.log
+meas tran vbr_rev find v(vbr) at=119n
+meas tran vbf_rev find v(vbf) at=119n
+meas tran viref_rev find v(iref) at=119n
+meas tran vdd_rev find v(vdd) at=119n
+meas tran iref_rev find i(viref) at=119n
+meas tran icore_rev find icore at=119n
+meas tran vbf_fwd find v(vbf) at=219n
+meas tran vbr_fwd find v(vbr) at=219n
+meas tran viref_fwd find v(iref) at=219n
+meas tran vdd_fwd find v(vdd) at=219n
+meas tran iref_fwd find i(viref) at=219n
+meas tran icore_fwd find icore at=219n
 
 * time the ramps between 10% and 90% of the on line
 let vbf_low = 0.1*vbf_fwd
 let vbf_high = 0.9*vbf_fwd
 let vbr_low = 0.1*vbr_rev
 let vbr_high = 0.9*vbr_rev
-meas tran vbr_rise trig v(vbr) val=$&vbr_low rise=1 td=20n targ v(vbr) val=$&vbr_high rise=1 td=20n >> bias_meas.log
-meas tran vbf_fall trig v(vbf) val=$&vbf_high fall=1 td=20n targ v(vbf) val=$&vbf_low fall=1 td=20n >> bias_meas.log
-meas tran vbf_rise trig v(vbf) val=$&vbf_low rise=1 td=120n targ v(vbf) val=$&vbf_high rise=1 td=120n >> bias_meas.log
-meas tran vbr_fall trig v(vbr) val=$&vbr_high fall=1 td=120n targ v(vbr) val=$&vbr_low fall=1 td=120n >> bias_meas.log
+meas tran vbr_rise trig v(vbr) val=$&vbr_low rise=1 td=20n targ v(vbr) val=$&vbr_high rise=1 td=20n
+meas tran vbf_fall trig v(vbf) val=$&vbf_high fall=1 td=20n targ v(vbf) val=$&vbf_low fall=1 td=20n
+meas tran vbf_rise trig v(vbf) val=$&vbf_low rise=1 td=120n targ v(vbf) val=$&vbf_high rise=1 td=120n
+meas tran vbr_fall trig v(vbr) val=$&vbr_high fall=1 td=120n targ v(vbr) val=$&vbr_low fall=1 td=120n
 
 * find the collector peak and its rise over the settled line at each edge
 let vc_peak_v = 0
 let vc_rise_v = 0
 foreach line oa ia ib ob
-  meas tran rest_first find v($line) at=19n >> bias_meas.log
-  meas tran peak_first max v($line) from=20n to=120n >> bias_meas.log
-  meas tran rest_second find v($line) at=119n >> bias_meas.log
-  meas tran peak_second max v($line) from=120n to=220n >> bias_meas.log
+  meas tran rest_first find v($line) at=19n
+  meas tran peak_first max v($line) from=20n to=120n
+  meas tran rest_second find v($line) at=119n
+  meas tran peak_second max v($line) from=120n to=220n
   if peak_first gt vc_peak_v
     let vc_peak_v = peak_first
   end

@@ -1,6 +1,5 @@
-* boost block bench: unit current, Gm and gain at 10 GHz, both directions
+* CAUDA boost block bench
 
-* signoff supplies the models, temperature, .param vdd and the cell netlists
 .include ../src/ind.spice
 .param lline=0.6n lchoke=5n
 

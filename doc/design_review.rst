@@ -139,7 +139,8 @@ short ngspice runs.
      - stretch row missed by more
      - None. With 8 and 12 kohm per unit the lowest K fell to 0.83 and 0.63
        at fast_cold near 0.8 GHz (sparam bench, schematic), so the high-pass
-       stays. The noise figure is 5.9 dB at typical (noise bench).
+       stays. The noise figure is 6.1 dB at typical and 6.6 dB at slow_hot
+       (noise bench, schematic).
      - The noise bench and the rows ``nf_fwd``, ``nf_rev``.
    * - S4
      - Budget figures of the plan no longer matched the simulation: bias

@@ -26,7 +26,7 @@ Fix
    its unit count, which puts the coupling high-pass at 1.5 to 2 GHz. The
    outward and boost coupling capacitors were cut to 80 fF and 100 fF, which
    lowers the gain to about 20 dB. K is now above 2.6 from 0.1 to 40 GHz at
-   all four corners (S-parameter run, schematic netlist).
+   all four corners (sparam bench, schematic netlist).
 
 Bench supply current counted its own mirror
 -------------------------------------------
@@ -41,3 +41,55 @@ Cause
 Fix
    The bench senses the amplifier's VDD pin on its own and adds the iref
    current, so the supply current is that of the IP alone.
+
+Capacitors above the kit's largest MIM
+--------------------------------------
+
+Seen
+   The first decap and term schematics used single MIMs of 160, 200 and
+   80 um square. The review of the changed plan found them against the
+   kit's rule of at most 5625 um2 (75 um square) for one MIM.
+
+Cause
+   Each capacitor was sized as one square from its value, and Magic's rule
+   deck has no maximum-area rule, so nothing would have flagged it before
+   the kit's own DRC.
+
+Fix
+   Every large capacitor is an array of equal MIMs under the limit: the
+   decap 5 and 8 of 70 um, each termination 2 of 57 um, each bias line 3 of
+   74 um.
+
+Operating point lost to a self-heating NaN
+------------------------------------------
+
+Seen
+   One mismatch sample of the match bench at slow_hot (sample 1) had no
+   result. ngspice reported that the temperature limiting function received
+   NaN, then gmin and source stepping and the transient operating point all
+   failed.
+
+Cause
+   The first plain Newton pass of the operating point drove the
+   self-heating node of an HBT to NaN, and every later method started from
+   that state.
+
+Fix
+   The sign-off options add ``noopiter``, so the operating point starts
+   with gmin stepping. The same sample then converges, and the whole run
+   has no failed sample.
+
+Drive steps that never reached the reverse port
+-----------------------------------------------
+
+Seen
+   The first compress deck gave no reverse tone at all.
+
+Cause
+   Its behavioural sources were scaled by ``{1-forward}``, which ngspice
+   substituted as text into the expression, so the reverse source computed
+   1 - 1*v(envelope)*sin(...) instead of 0.
+
+Fix
+   Each port's drive has its own parameter (drive_a, drive_b), changed by
+   alterparam between the two runs.

@@ -10,9 +10,9 @@ LEVEL_TOLERANCE = 0.02  # measured src amplitude against the cfg level
 MIN_PERIODS = 5         # in the last half of a step (1 ns steps at 10 GHz give 5)
 
 
-def direction(folder, name, freq, step, levels):
+def transfer(folder, name, freq, step, levels):
+    """Available input power and output power of each drive step, in dBm."""
     rec = read_wrdata(folder, name, ["src", "out"])
-    vc_names = rec.columns_starting("vc_")
     pin, pout = [], []
     for k, level in enumerate(levels):
         t0, t1 = whole_periods(rec.path, rec.t, freq, (k + 0.5) * step, (k + 1) * step,
@@ -26,7 +26,22 @@ def direction(folder, name, freq, step, levels):
             raise MeasError(f"{rec.path}: step {k}: no output tone")
         pin.append(dbm(src / 2))    # available power of the 50 ohm source
         pout.append(dbm(out))       # power into the 50 ohm load
-    pin, pout = np.array(pin), np.array(pout)
+    return rec, np.array(pin), np.array(pout)
+
+
+def settings(folder):
+    path, cfg = read_cfg(folder, "compress.cfg", ["freq", "step", "levels"])
+    freq = cfg_positive(path, cfg, "freq")
+    step = cfg_positive(path, cfg, "step")
+    levels = cfg_list(path, cfg, "levels")
+    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])) or levels[0] <= 0:
+        raise MeasError(f"{path}: levels must be two or more positive rising values")
+    return freq, step, levels
+
+
+def direction(folder, name, freq, step, levels):
+    rec, pin, pout = transfer(folder, name, freq, step, levels)
+    vc_names = rec.columns_starting("vc_")
     gain = pout - pin
     target = gain[0] - 1.0          # 1 dB below the small-signal gain
     below = np.nonzero(gain <= target)[0]
@@ -47,12 +62,7 @@ def direction(folder, name, freq, step, levels):
 
 
 def run(folder):
-    path, cfg = read_cfg(folder, "compress.cfg", ["freq", "step", "levels"])
-    freq = cfg_positive(path, cfg, "freq")
-    step = cfg_positive(path, cfg, "step")
-    levels = cfg_list(path, cfg, "levels")
-    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])) or levels[0] <= 0:
-        raise MeasError(f"{path}: levels must be two or more positive rising values")
+    freq, step, levels = settings(folder)
     p1db = {}
     vc_peak = {}
     for d in ("fwd", "rev"):

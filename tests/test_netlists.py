@@ -48,4 +48,4 @@ def test_decks_load_only_the_top_level():
     print("checking bench includes")
     for deck in sorted((REPO / "benches").glob("*.sp")):
         for name in re.findall(r"(?im)^\.include\s+\S*?([\w.]+)\s*$", deck.read_text()):
-            assert name in ("cauda.spice", "ind.spice", "fixture.spice"), f"{deck.name} includes {name}"
+            assert name in ("cauda.spice", "ind.spice", "fixture.spice", "sources.spice"), f"{deck.name} includes {name}"

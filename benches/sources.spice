@@ -1,0 +1,19 @@
+* CAUDA bench supply, reference and direction sources
+
+* feed the supply through the bond wire
+Vsup vsup 0 {vdd}
+Lbond vsup vbond 1n
+Rbond vbond vdd 0.1
+
+* draw iref from a PMOS mirror on VDD
+* Rshift holds the diode side's drain 0.3 V above its gate, near the Vsd of
+* the output at the iref pin, so that iref stays within 4% of 2 mA down to
+* 0.15 V of headroom.
+Iset pgate 0 2m
+Rshift pdrain pgate 150
+XMREF pdrain pgate vdd vdd sg13_lv_pmos w=800u l=1u ng=80 as=155p ad=152p ps=851u pd=830.4u
+XMSRC isrc pgate vdd vdd sg13_lv_pmos w=800u l=1u ng=80 as=155p ad=152p ps=851u pd=830.4u
+Viref isrc iref 0
+
+* drive dir through 1 kohm
+Rdir dsrc dir 1k
