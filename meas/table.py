@@ -24,22 +24,30 @@ def limit_of(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
+def worst(row, values):
+    """The sample nearest its limit: the largest against a maximum, else the smallest."""
+    return max(values) if "max" in row else min(values)
+
+
 def table(config, runs):
     rows = rows_of(config)
     lines = ["| Row | Bench | Figure | Typical | Limit | Unit | Netlist |", "|---|---|---|---|---|---|---|"]
-    found = 0
     for path in sorted(Path(runs).glob("*.sim.*/spec/values.csv")):
+        found = {}
         for record in csv.DictReader(path.open()):
-            row = rows.get(record["row"])
-            if row is None or record["where"] != "tt":
-                continue
+            if record["row"] in rows and record["where"].split()[0].rstrip(",") == "tt":
+                found.setdefault(record["row"], []).append(record)
+        for name, records in found.items():
+            row = rows[name]
             bench, figure = row["figure"].split(".", 1)
-            lines.append(f"| {record['row']} | {bench} | {figure} | {float(record['value']):.4g} | {limit_of(row)} "
-                         f"| {record['unit'] or row.get('unit', '')} | {record['netlist']} |")
-            found += 1
-    if not found:
+            value = worst(row, [float(record["value"]) for record in records])
+            samples = f" (worst of {len(records)} samples)" if len(records) > 1 else ""
+            samples = f" ({records[0]['where'].split(', ', 1)[1]})" if ", " in records[0]["where"] else samples
+            lines.append(f"| {name} | {bench} | {figure} | {value:.4g}{samples} | {limit_of(row)} "
+                         f"| {records[0]['unit'] or row.get('unit', '')} | {records[0]['netlist']} |")
+    if len(lines) == 2:
         raise SystemExit(f"table: no typical values under {runs}: run make sim first")
-    print(f"table: {found} typical figures", file=sys.stderr)
+    print(f"table: {len(lines) - 2} typical figures", file=sys.stderr)
     return "\n".join(lines)
 
 

@@ -21,14 +21,18 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 | Row | Bench | Figure | Typical | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | bdcell_vc_peak | bdcell | vc_peak_v | 1.358 | at most 1.6 | V | schematic |
+| bdcell_gm_spread | bdcell | gm_in_ms | 0.01462 (sigma/mean of 30 samples) | at most 0.05 |  | schematic |
 | mirror_error | bias | mirror_error_pct | 0.1589 | at most 6 | % | schematic |
 | bias_vc_rise | bias | vc_rise_v | 0.1124 | at most 0.16 | V | schematic |
+| boost_gm_spread | boost | gm_xy_ms | 0.01265 (sigma/mean of 30 samples) | at most 0.05 |  | schematic |
 | p1db_fwd | compress | p1db_fwd_dbm | -1.413 | at least -15 | dBm | schematic |
 | p1db_rev | compress | p1db_rev_dbm | -1.413 | at least -15 | dBm | schematic |
 | vc_peak | compress | vc_peak_v | 1.437 | at most 1.6 | V | schematic |
 | function_tt | function | gain_min_db | 19.55 | at least 9 | dB | schematic |
 | function | function | gain_min_db | 19.55 | at least 9 | dB | schematic |
 | ind_q | ind | q_10g | 10 | at least 9.99 and at most 10.01 |  | configured |
+| match_gain | match | s21_delta_db | 0.3141 (worst of 30 samples) | at most 1 | dB | schematic |
+| match_phase | match | s21_delta_deg | 0.9106 (worst of 30 samples) | at most 10 | deg | schematic |
 | nf_fwd | noise | nf_fwd_db | 6.06 | at most 6 (stretch) | dB | schematic |
 | nf_rev | noise | nf_rev_db | 6.06 | at most 6 (stretch) | dB | schematic |
 | s21_fwd | sparam | s21_fwd_db | 19.56 | at least 9 | dB | schematic |
@@ -55,6 +59,7 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 |---|---|
 | `make sim` | netlists the cells, runs every bench at typical and writes the table above |
 | `make check` | netlists the cells, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
+| `make crossings` | runs the shortest benches once at the corner crossings outside CI |
 
 `make check` is the test command that CI runs (`.ci/run`).
 
@@ -76,8 +81,8 @@ The sign-off tool `signoff` is required, as are ngspice 45, xschem, Python 3 wit
 |---|---|
 | `cells/` | xschem schematics of the leaf cells: bdcell, boost, bias, term, dcblock, decap |
 | `src/` | hand-written SPICE levels: core, cauda and the inductor model ind |
-| `benches/` | ngspice testbenches, one per figure group, and the shared fixture |
+| `benches/` | ngspice testbenches, one per figure group, the shared fixture and sources, and the crossing corners |
 | `meas/` | Python that reduces the bench output to figures, run as each bench's post |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design failures |
+| `doc/` | datasheet, corner crossings, design review and design failures |
 | `tests/` | unit tests of the measurements and netlists |
