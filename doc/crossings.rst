@@ -94,7 +94,7 @@ Every row that these benches feed was met at each crossing.
      - 72.9
 
 The crossing of fast transistors with slow passives has the least stability
-margin: K falls to 1.38 near 1.06 GHz, against 2.69 at the worst sign-off
+margin: K falls to 1.38 near 1.06 GHz, against 2.59 at the worst sign-off
 corner. There the larger capacitors lower the coupling high-pass, and the
 faster devices have more gain to close the loop through the supply. It is
 the corner to rerun first after any change to the decoupling or the base

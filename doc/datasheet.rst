@@ -57,25 +57,25 @@ Forward and reverse figures are equal at nominal, so one column serves both.
    * - S21 at 10 GHz
      - sparam
      - 19.6 dB
-     - 15.4 dB
+     - 15.6 dB
      - slow_hot
      - at least 9 dB
    * - Transient gain at 10 GHz, -40 dBm
      - function
-     - 19.5 dB
-     - 15.4 dB
+     - 19.6 dB
+     - 15.6 dB
      - slow_hot
      - at least 9 dB
    * - Gain ripple, 7 to 13 GHz
      - sparam
-     - 0.4 dB
-     - 0.97 dB
+     - 0.40 dB
+     - 0.95 dB
      - slow_hot
      - at most 3 dB
    * - Highest S11, 8 to 12 GHz
      - sparam
      - -15.9 dB
-     - -14.6 dB
+     - -14.5 dB
      - slow_cold
      - at most -7 dB
    * - Highest S22, 8 to 12 GHz
@@ -86,14 +86,14 @@ Forward and reverse figures are equal at nominal, so one column serves both.
      - at most -7 dB
    * - S12 at 10 GHz
      - sparam
-     - -72 dB
-     - -68.6 dB
+     - -72.1 dB
+     - -68.7 dB
      - slow_hot
      - at most -30 dB
    * - Lowest Rollett K, 0.1 to 40 GHz
      - sparam
-     - 3.48
-     - 2.69
+     - 3.46
+     - 2.59
      - slow_cold
      - above 1
    * - Forward less reverse S21, magnitude
@@ -105,13 +105,13 @@ Forward and reverse figures are equal at nominal, so one column serves both.
    * - Forward less reverse S21, phase
      - match
      - 0.91 deg
-     - 0.91 deg
+     - 0.92 deg
      - slow_cold
      - at most 10 deg
    * - Output 1 dB compression at 10 GHz
      - compress
      - -1.4 dBm
-     - -3.0 dBm
+     - -2.8 dBm
      - slow_hot
      - at least -15 dBm
    * - Highest collector voltage up to the 1 dB drive
@@ -122,7 +122,7 @@ Forward and reverse figures are equal at nominal, so one column serves both.
      - below 1.6 V
    * - Supply current, iref included
      - supply
-     - 29.0 mA
+     - 29.2 mA
      -
      - tt only
      - at most 64 mA
@@ -141,13 +141,14 @@ Forward and reverse figures are equal at nominal, so one column serves both.
    * - Highest collector voltage across both DIR edges
      - switchover
      - 1.34 V
-     - 1.45 V
+     - 1.46 V
      - fast_cold
      - at most 1.6 V
 
-The noise figure misses its stretch row at every corner but fast_cold. The largest added noise comes from the inward devices, their base
-resistors, the termination of the outer line and the boost base resistors
-(noise bench, post.log, five largest groups).
+The noise figure misses its stretch row at every corner but fast_cold. The
+largest added noise comes from the inward devices, their base resistors, the
+termination of the outer line and the boost base resistors (noise bench,
+post.log, five largest groups).
 
 .. image:: sparam_tt.png
 

@@ -25,7 +25,7 @@ Fix
    series with 3.7 ohm beside 38 pF. Every base resistor is 4 kohm divided by
    its unit count, which puts the coupling high-pass at 1.5 to 2 GHz. The
    outward and boost coupling capacitors were cut to 80 fF and 100 fF, which
-   lowers the gain to about 20 dB. K is now above 2.6 from 0.1 to 40 GHz at
+   lowers the gain to about 20 dB. K is now above 2.5 from 0.1 to 40 GHz at
    all four corners (sparam bench, schematic netlist).
 
 Bench supply current counted its own mirror

@@ -25,28 +25,28 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 | mirror_error | bias | mirror_error_pct | 0.1589 | at most 6 | % | schematic |
 | bias_vc_rise | bias | vc_rise_v | 0.1124 | at most 0.16 | V | schematic |
 | boost_gm_spread | boost | gm_xy_ms | 0.01265 (sigma/mean of 30 samples) | at most 0.05 |  | schematic |
-| p1db_fwd | compress | p1db_fwd_dbm | -1.413 | at least -15 | dBm | schematic |
-| p1db_rev | compress | p1db_rev_dbm | -1.413 | at least -15 | dBm | schematic |
-| vc_peak | compress | vc_peak_v | 1.437 | at most 1.6 | V | schematic |
-| function_tt | function | gain_min_db | 19.55 | at least 9 | dB | schematic |
-| function | function | gain_min_db | 19.55 | at least 9 | dB | schematic |
+| p1db_fwd | compress | p1db_fwd_dbm | -1.372 | at least -15 | dBm | schematic |
+| p1db_rev | compress | p1db_rev_dbm | -1.371 | at least -15 | dBm | schematic |
+| vc_peak | compress | vc_peak_v | 1.438 | at most 1.6 | V | schematic |
+| function_tt | function | gain_min_db | 19.59 | at least 9 | dB | schematic |
+| function | function | gain_min_db | 19.59 | at least 9 | dB | schematic |
 | ind_q | ind | q_10g | 10 | at least 9.99 and at most 10.01 |  | configured |
-| match_gain | match | s21_delta_db | 0.3141 (worst of 30 samples) | at most 1 | dB | schematic |
-| match_phase | match | s21_delta_deg | 0.9106 (worst of 30 samples) | at most 10 | deg | schematic |
+| match_gain | match | s21_delta_db | 0.3147 (worst of 30 samples) | at most 1 | dB | schematic |
+| match_phase | match | s21_delta_deg | 0.9111 (worst of 30 samples) | at most 10 | deg | schematic |
 | nf_fwd | noise | nf_fwd_db | 6.06 | at most 6 (stretch) | dB | schematic |
 | nf_rev | noise | nf_rev_db | 6.06 | at most 6 (stretch) | dB | schematic |
-| s21_fwd | sparam | s21_fwd_db | 19.56 | at least 9 | dB | schematic |
-| s21_rev | sparam | s21_rev_db | 19.56 | at least 9 | dB | schematic |
-| flat_fwd | sparam | ripple_fwd_db | 0.4003 | at most 3 | dB | schematic |
-| flat_rev | sparam | ripple_rev_db | 0.4003 | at most 3 | dB | schematic |
-| s11_fwd | sparam | s11_fwd_db | -15.88 | at most -7 | dB | schematic |
-| s22_fwd | sparam | s22_fwd_db | -18.39 | at most -7 | dB | schematic |
-| s11_rev | sparam | s11_rev_db | -15.88 | at most -7 | dB | schematic |
-| s22_rev | sparam | s22_rev_db | -18.39 | at most -7 | dB | schematic |
-| s12_fwd | sparam | s12_fwd_db | -72.1 | at most -30 | dB | schematic |
-| s12_rev | sparam | s12_rev_db | -72.1 | at most -30 | dB | schematic |
-| k_fwd | sparam | k_fwd_min | 3.48 | at least 1 |  | schematic |
-| k_rev | sparam | k_rev_min | 3.476 | at least 1 |  | schematic |
+| s21_fwd | sparam | s21_fwd_db | 19.6 | at least 9 | dB | schematic |
+| s21_rev | sparam | s21_rev_db | 19.6 | at least 9 | dB | schematic |
+| flat_fwd | sparam | ripple_fwd_db | 0.3962 | at most 3 | dB | schematic |
+| flat_rev | sparam | ripple_rev_db | 0.3962 | at most 3 | dB | schematic |
+| s11_fwd | sparam | s11_fwd_db | -15.87 | at most -7 | dB | schematic |
+| s22_fwd | sparam | s22_fwd_db | -18.37 | at most -7 | dB | schematic |
+| s11_rev | sparam | s11_rev_db | -15.87 | at most -7 | dB | schematic |
+| s22_rev | sparam | s22_rev_db | -18.37 | at most -7 | dB | schematic |
+| s12_fwd | sparam | s12_fwd_db | -72.12 | at most -30 | dB | schematic |
+| s12_rev | sparam | s12_rev_db | -72.12 | at most -30 | dB | schematic |
+| k_fwd | sparam | k_fwd_min | 3.455 | at least 1 |  | schematic |
+| k_rev | sparam | k_rev_min | 3.451 | at least 1 |  | schematic |
 | idd | supply | idd_ma | 29.21 | at most 64 | mA | schematic |
 | iref_headroom | supply | iref_headroom_v | 0.3269 | at least 0.15 | V | schematic |
 | switchover | switchover | settle_ns | 18.5 | at most 100 (stretch) | ns | schematic |
