@@ -29,15 +29,29 @@ meas tran vdd_rev avg v(vdd) from=5n to=10n
 * supply current of the IP adds iref, which the bench draws from VDD.
 let idd_fwd_ma = 1000*(tran1.idd_fwd + tran1.iref_fwd)
 let idd_rev_ma = 1000*(idd_rev + iref_rev)
-let idd_ma = 0.5*(idd_fwd_ma + idd_rev_ma + abs(idd_fwd_ma - idd_rev_ma))
 let iref_ma = 1000*tran1.iref_fwd
 let unit_fwd_ma = 1000*tran1.idd_fwd/54
 let unit_rev_ma = 1000*idd_rev/54
-let mirror_error_fwd_pct = 100*(unit_fwd_ma/(iref_ma/4) - 1)
-let mirror_error_rev_pct = 100*(unit_rev_ma/(250*iref_rev) - 1)
-let mirror_error_pct = 0.5*(abs(mirror_error_fwd_pct) + abs(mirror_error_rev_pct) + abs(abs(mirror_error_fwd_pct) - abs(mirror_error_rev_pct)))
-let iref_pin_v = 0.5*(tran1.vref_fwd + vref_rev + abs(tran1.vref_fwd - vref_rev))
-let iref_headroom_v = 0.5*(tran1.vdd_fwd - tran1.vref_fwd + vdd_rev - vref_rev - abs(tran1.vdd_fwd - tran1.vref_fwd - vdd_rev + vref_rev))
+let mirror_error_fwd_pct = 100*(tran1.idd_fwd/54/(tran1.iref_fwd/4) - 1)
+let mirror_error_rev_pct = 100*(idd_rev/54/(iref_rev/4) - 1)
+
+* keep the worse direction
+let idd_ma = idd_fwd_ma
+if idd_rev_ma gt idd_ma
+  let idd_ma = idd_rev_ma
+end
+let mirror_error_pct = abs(mirror_error_fwd_pct)
+if abs(mirror_error_rev_pct) gt mirror_error_pct
+  let mirror_error_pct = abs(mirror_error_rev_pct)
+end
+let iref_pin_v = tran1.vref_fwd
+if vref_rev gt iref_pin_v
+  let iref_pin_v = vref_rev
+end
+let iref_headroom_v = tran1.vdd_fwd - tran1.vref_fwd
+if vdd_rev - vref_rev lt iref_headroom_v
+  let iref_headroom_v = vdd_rev - vref_rev
+end
 print idd_ma idd_fwd_ma idd_rev_ma iref_ma
 print unit_fwd_ma unit_rev_ma mirror_error_fwd_pct mirror_error_rev_pct mirror_error_pct
 print iref_pin_v iref_headroom_v
