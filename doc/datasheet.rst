@@ -228,7 +228,10 @@ Lines and passives
 The inductor model has a series resistance of 0.3 ohm per nH and a parallel
 resistance set for a Q of exactly 10 at 10 GHz (ind bench: Q of 13.6, 10.0
 and 7.8 at 7, 10 and 13 GHz). The damped branch of the decoupling holds the
-resonance of the 1 nH bond wire with the on-chip capacitance below 10 ohm.
+resonance of the 1 nH bond wire with the on-chip capacitance: the supply
+node peaks at 9.3 ohm near 0.54 GHz, against 492 ohm near 1.31 GHz with
+15 pF of plain decoupling (AC run of the decoupling and bond wire alone, made
+in the review of the changed plan).
 
 Bias
 ----

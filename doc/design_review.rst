@@ -138,7 +138,8 @@ short ngspice runs.
        noise factor against 4 kohm per device.
      - stretch row missed by more
      - None. With 8 and 12 kohm per unit the lowest K fell to 0.83 and 0.63
-       at fast_cold near 0.8 GHz (sparam bench, schematic), so the high-pass
+       at fast_cold near 0.8 GHz (sparam bench on the SPICE prototype of
+       the leaf cells with the bias cell's first cut), so the high-pass
        stays. The noise figure is 6.1 dB at typical and 6.6 dB at slow_hot
        (noise bench, schematic).
      - The noise bench and the rows ``nf_fwd``, ``nf_rev``.

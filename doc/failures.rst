@@ -9,9 +9,10 @@ Low-frequency oscillation through the supply
 
 Seen
    The first whole amplifier, with 28 dB of gain at 10 GHz, had Rollett K
-   below 1 and |S11| above 0 dB between 0.4 and 2.5 GHz (S-parameter run at
-   typical, schematic netlist, bond wire of 1 nH on VDD). With an ideal
-   supply K stayed above 200 over the whole sweep.
+   below 1 and |S11| above 0 dB between 0.4 and 2.5 GHz (S-parameter deck at
+   typical on the first hand-written SPICE prototype of the leaf cells, with
+   ideal bias sources and a bond wire of 1 nH on VDD). With an ideal supply
+   in the same deck K stayed above 200 over the whole sweep.
 
 Cause
    The bond wire and about 15 pF of on-chip decoupling resonate near 1.3 GHz,
@@ -93,3 +94,21 @@ Cause
 Fix
    Each port's drive has its own parameter (drive_a, drive_b), changed by
    alterparam between the two runs.
+
+Bench reference source starved at low headroom
+----------------------------------------------
+
+Seen
+   The first bench fixture delivered 1.69 mA of iref at typical and less at
+   slow_cold, where 2.0 mA was meant (supply bench, schematic).
+
+Cause
+   Its PMOS mirror was 80/0.5 um with the diode side's drain at its gate,
+   while the output sat only 0.2 to 0.3 V below VDD, so channel-length
+   modulation and the near-triode output pulled the current down.
+
+Fix
+   The mirror is 800/1 um, and 150 ohm holds the diode side's drain 0.3 V
+   above its gate, near the output's own drop. iref is 2.01 mA at typical and
+   1.92 mA at slow_cold (bias bench, schematic). The bias bench and every
+   whole-amplifier bench share this source in ``benches/sources.spice``.
