@@ -3,10 +3,30 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(wildcard cells/*.sch))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam match function compress noise supply switchover bdcell boost bias ind
+BENCHES := sparam match function compress noise supply switchover tempco bdcell boost bias ind
 
-all: netlist
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LEAVES := $(patsubst layout/%.tcl,%,$(filter-out layout/core.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(LEAVES:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/layout/core.gds)
+
+all: netlist layout
 netlist: $(NETLISTS)
+layout: $(LAYOUTS)
+
+# Kit devices: the fixed npn13G2 and the PCells that every leaf places
+build/layout/devices.gds: layout/devices.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) python3 layout/devices.py $@
+
+# Each leaf reads the devices readonly and writes its own GDS
+build/layout/%.gds: layout/%.tcl build/layout/devices.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+# The core places every leaf
+build/layout/core.gds: $(LEAVES:%=build/layout/%.gds)
 
 # xschem finds each cell's own symbol (its port order) beside the schematic.
 # It needs ~/.xschem, and memory undo so that parallel runs do not collide.
@@ -16,20 +36,28 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\**\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
 
-# Run every bench at typical, write the results table of the README and
-# the datasheet plots
-sim: netlist
-	@for bench in $(BENCHES); do \
-	  echo "sim: $$bench at tt"; \
-	  signoff sim signoff/cauda.toml $$bench --corner tt || exit 1; \
-	done
+# Install the Python packages that the measurements and plots import
+PYTHON_STAMP := build/python-packages.stamp
+$(PYTHON_STAMP): requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
+	@touch $@
+setup: $(PYTHON_STAMP)
+
+# Run every bench at typical side by side, then write the results table of
+# the README and the datasheet plots
+JOBS ?= $(shell nproc)
+sim: setup netlist layout
+	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
+	  'signoff sim signoff/cauda.toml {} --corner tt >build/sim.{}.log 2>&1 \
+	   && echo "sim: {} at tt done" || { echo "sim: {} failed, see build/sim.{}.log"; exit 255; }'
 	python3 -m meas.table signoff/cauda.toml build/signoff README.md
 	python3 -m meas.plot build/signoff doc
 
 # Run the shortest benches once at the corner crossings outside CI
 CROSSINGS := fast_hot slow_fastpass fast_slowpass
 CROSSING_BENCHES := sparam supply bdcell boost bias
-crossings: netlist
+crossings: setup netlist layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench at $$corner"; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
@@ -37,7 +65,7 @@ crossings: netlist
 	done; done
 
 # Unit tests, then every sign-off configuration in full
-test: netlist
+test: setup netlist layout
 	python3 -m pytest -q tests
 
 check: test
@@ -51,4 +79,5 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all netlist sim crossings test check clean
+
+.PHONY: all setup netlist layout sim crossings test check clean

@@ -20,29 +20,16 @@ XLI2 inner i1 ind l={lline/2}
 XTI i1 0 term
 VMI vdd ki 0
 XKI ki i1 ind l={lchoke}
-VDD vdd 0 {vdd}
 
-* bias reference as in the bias cell: 4 units behind 1 kohm (4k/4), fed by 2 mA
-IREF vdd vb 2m
-XQR1 vb rb er1 0 npn13G2 Nx=1
-XQR2 vb rb er2 0 npn13G2 Nx=1
-XQR3 vb rb er3 0 npn13G2 Nx=1
-XQR4 vb rb er4 0 npn13G2 Nx=1
-XRE1 er1 0 0 rppd w=4.5u l=0.5u b=0
-XRE2 er2 0 0 rppd w=4.5u l=0.5u b=0
-XRE3 er3 0 0 rppd w=4.5u l=0.5u b=0
-XRE4 er4 0 0 rppd w=4.5u l=0.5u b=0
-XRR vb rb 0 rppd w=0.5u l=1.695u b=0
-* line switches (on 10 ohm), clamps (1 kohm to ground) and line decoupling
-RSI vb bin 10
-RCI bin 0 1e9
-CDI bin 0 10p
-RSO vb bout 1e9
-RCO bout 0 1k
-CDO bout 0 10p
+* bias cell with the bench's reference, supply and direction sources
+.include sources.spice
+.param dirv=0
+Vdir dsrc 0 {dirv*vdd}
+XBI iref dir vbias_f vbias_r vdd 0 bias
+XDC vdd 0 decap
 
 * the cell: stage A wiring, inward device on
-X1 outer inner bin bout 0 bdcell
+X1 outer inner vbias_f vbias_r 0 bdcell
 
 * collector shorts for Gm: 1 uF AC grounds, switched onto the taps
 RSI2 inner nsi 1e9
@@ -68,10 +55,8 @@ print gm_in_ms
 alter rsi2 1e9
 
 * outward device on: inner (port 2) to outer (port 1)
-alter rsi 1e9
-alter rci 1k
-alter rso 10
-alter rco 1e9
+alterparam dirv=1
+reset
 op
 let i_unit_out_ma = i(vmo)/7*1e3
 print i_unit_out_ma

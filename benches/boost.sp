@@ -15,29 +15,16 @@ CB2 p2 b 100p
 VMY vdd ky 0
 XKY ky b ind l={lchoke}
 XLY b y ind l={lline/2}
-VDD vdd 0 {vdd}
 
-* bias reference as in the bias cell: 4 units behind 1 kohm (4k/4), fed by 2 mA
-IREF vdd vb 2m
-XQR1 vb rb er1 0 npn13G2 Nx=1
-XQR2 vb rb er2 0 npn13G2 Nx=1
-XQR3 vb rb er3 0 npn13G2 Nx=1
-XQR4 vb rb er4 0 npn13G2 Nx=1
-XRE1 er1 0 0 rppd w=4.5u l=0.5u b=0
-XRE2 er2 0 0 rppd w=4.5u l=0.5u b=0
-XRE3 er3 0 0 rppd w=4.5u l=0.5u b=0
-XRE4 er4 0 0 rppd w=4.5u l=0.5u b=0
-XRR vb rb 0 rppd w=0.5u l=1.695u b=0
-* line switches (on 10 ohm), clamps (1 kohm to ground) and line decoupling
-RSF vb bxy 10
-RCF bxy 0 1e9
-CDF bxy 0 10p
-RSR vb byx 1e9
-RCR byx 0 1k
-CDR byx 0 10p
+* bias cell with the bench's reference, supply and direction sources
+.include sources.spice
+.param dirv=0
+Vdir dsrc 0 {dirv*vdd}
+XBI iref dir vbias_f vbias_r vdd 0 bias
+XDC vdd 0 decap
 
 * the cell, x to y on
-X1 x y bxy byx 0 boost
+X1 x y vbias_f vbias_r 0 boost
 
 * collector shorts for Gm: 1 uF AC grounds, switched onto x or y
 RSHY y nsy 1e9
@@ -63,10 +50,8 @@ print gm_xy_ms
 alter rshy 1e9
 
 * y to x
-alter rsf 1e9
-alter rcf 1k
-alter rsr 10
-alter rcr 1e9
+alterparam dirv=1
+reset
 op
 let i_unit_yx_ma = i(vmx)/16*1e3
 print i_unit_yx_ma

@@ -3,8 +3,9 @@
 .include ../src/cauda.spice
 .include fixture.spice
 
-.param dirv=0
-Vdir dsrc 0 {dirv*vdd}
+* DIR sits dir_margin inside the rail that selects the direction
+.param dirv=0 dir_margin=0
+Vdir dsrc 0 {dirv*vdd + (1 - 2*dirv)*dir_margin}
 
 * 50 ohm ports
 V1 rfa 0 dc 0 ac 1 portnum 1 z0 50

@@ -12,7 +12,15 @@ Rsa srca rfa 50
 Vsb srcb 0 dc 0 ac 1
 Rsb srcb rfb 50
 
+* circuit temperature in kelvin, for referring the figure to a 290 K source
+Btemp tempk 0 V=temper + 273.15
+Rtemp tempk 0 1meg
+
 .control
+op
+print v(tempk) > noise_temp.txt
+destroy all
+
 * forward, output noise at the rfb load
 noise v(rfb) Vsa lin 1 10g 10g 1
 setplot noise1

@@ -57,13 +57,29 @@ C {devices/lab_pin.sym} 980 -400 0 0 {name=l18 lab=dir}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l20 lab=vss}
 T {MIP 4u and MIN 2u switch the gates of MSR and MCR within 0.4 ns,
-well inside the ramp of the lines.} 1160 -470 0 0 0.25 0.25 {}
+well inside the ramp of the lines. MIP2 and MIN2, the same sizes, buffer dirb into dirbuf
+for MSF and MCF, so all four gates swing rail to rail from the one threshold of MIP and MIN
+whatever level DIR has within 0.3 V of a rail.} 1160 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MIP2 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=0.13e-6 ng=2 m=1
+as=1.36e-12 ad=0.76e-12 ps=9.36e-6 pd=4.76e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1420 -530 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1380 -500 0 0 {name=l50 lab=dirb}
+C {devices/lab_pin.sym} 1420 -500 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 1420 -470 0 1 {name=l52 lab=dirbuf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MIN2 model=sg13_lv_nmos spiceprefix=X w=2e-6 l=0.13e-6 ng=1 m=1
+as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1420 -430 0 1 {name=l53 lab=dirbuf}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l54 lab=dirb}
+C {devices/lab_pin.sym} 1420 -400 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l56 lab=vss}
 T {line switches} 960 -330 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MSF model=sg13_lv_pmos spiceprefix=X w=108e-6 l=0.13e-6 ng=54 m=1
 as=21.12e-12 ad=20.52e-12 ps=133.12e-6 pd=128.52e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 -280 0 1 {name=l21 lab=iref}
-C {devices/lab_pin.sym} 980 -250 0 0 {name=l22 lab=dir}
+C {devices/lab_pin.sym} 980 -250 0 0 {name=l22 lab=dirbuf}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l24 lab=vbf}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -130 0 0 {name=MSR model=sg13_lv_pmos spiceprefix=X w=108e-6 l=0.13e-6 ng=54 m=1
@@ -84,7 +100,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -400 0 0 {name=MCF model=sg13_lv_nmos spicep
 as=5.3e-12 ad=3.8e-12 ps=32.12e-6 pd=21.52e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2000 -430 0 1 {name=l31 lab=cf}
-C {devices/lab_pin.sym} 1960 -400 0 0 {name=l32 lab=dir}
+C {devices/lab_pin.sym} 1960 -400 0 0 {name=l32 lab=dirbuf}
 C {devices/lab_pin.sym} 2000 -400 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 2000 -370 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/rppd.sym} 2000 -250 0 0 {name=RCR w=4e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0
@@ -103,17 +119,24 @@ a time constant of 7 ns at typical. This slows the old devices enough that the c
 collector lines by 0.13 V at most (fast_cold). MCF and MCR (20u/0.13u in 4 fingers, 32 ohm) stay small
 against the rppd.} 1960 -60 0 0 0.25 0.25 {}
 T {line decoupling} -40 -10 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CDF[1:3] model=cap_cmim w=74e-6 l=74e-6 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {devices/lab_pin.sym} 0 70 0 0 {name=l41 lab=vbf}
-C {devices/lab_pin.sym} 0 130 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=CDR[1:3] model=cap_cmim w=74e-6 l=74e-6 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {devices/lab_pin.sym} 200 70 0 0 {name=l43 lab=vbr}
-C {devices/lab_pin.sym} 200 130 0 0 {name=l44 lab=vss}
-T {CDF and CDR are 3 MiM of 74u square on each line (24.6 pF), since one MiM may not exceed 5625 um2.
-They are the RF ground of the base resistors (0.6 ohm at 10 GHz). When a switch closes onto an empty line,
-iref charging them ramps the line from 10% to 90% in 8 to 13 ns over the corners.} 340 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=CDF[1:4] model=sg13_lv_nmos spiceprefix=X w=100e-6 l=5e-6 ng=10 m=1
+as=22e-12 ad=19e-12 ps=124.4e-6 pd=103.8e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l41g lab=vbf}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l41b lab=vss}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=CDR[1:4] model=sg13_lv_nmos spiceprefix=X w=100e-6 l=5e-6 ng=10 m=1
+as=22e-12 ad=19e-12 ps=124.4e-6 pd=103.8e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 70 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l43g lab=vbr}
+C {devices/lab_pin.sym} 220 100 0 1 {name=l43b lab=vss}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l44 lab=vss}
+T {CDF and CDR are 4 thin-oxide NMOS capacitors on each line (100u/5u in 10 fingers, 6.2 pF each
+at 0.95 V, 24.8 pF in all), the charge of the former three 74u MiMs in a twelfth of the area. They are
+the RF ground of the base resistors. When a switch closes onto an empty line, iref charging them ramps
+the line over 8 to 13 ns. Fingers 5u long keep the channel's own RC corner near 1 GHz.} 340 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CWF model=cparasitic C=90f spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l45 lab=vbf}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l46 lab=vss}

@@ -48,7 +48,18 @@ def group_of(device):
     return re.sub(r"\.(x[a-z]+)\d+(?=\.)", r".\1*", path)
 
 
-def noise_figure(folder, direction):
+def run_temperature(folder):
+    """Circuit temperature of the run in kelvin, as the deck printed it."""
+    path, pairs = read_print_all(folder, "noise_temp.txt")
+    values = [value for key, value in pairs if key == "v(tempk)"]
+    if len(values) != 1:
+        raise MeasError(f"{path}: expected one 'v(tempk)' line")
+    if not 200 < values[0] < 420:
+        raise MeasError(f"{path}: temperature {values[0]:.4g} K is outside 200 to 420 K")
+    return values[0]
+
+
+def noise_figure(folder, direction, kelvin):
     path, pairs = read_print_all(folder, f"noise_{direction}.txt")
     source, load = PORTS[direction]
     totals = device_totals(path, pairs)
@@ -61,6 +72,9 @@ def noise_figure(folder, direction):
     factor = (total - totals[load] ** 2) / totals[source] ** 2
     if factor < 1 - 1e-6:
         raise MeasError(f"{path}: noise factor {factor:.4g} is below 1")
+
+    # Refer to a 290 K source: .noise gives the source resistor the run's temperature.
+    factor = 1 + (factor - 1) * kelvin / 290
 
     # Report the largest groups of devices
     groups = {}
@@ -75,7 +89,8 @@ def noise_figure(folder, direction):
 
 
 def run(folder):
+    kelvin = run_temperature(folder)
     return [
-        ("nf_fwd_db", noise_figure(folder, "fwd")),
-        ("nf_rev_db", noise_figure(folder, "rev")),
+        ("nf_fwd_db", noise_figure(folder, "fwd", kelvin)),
+        ("nf_rev_db", noise_figure(folder, "rev", kelvin)),
     ]

@@ -20,6 +20,7 @@ def noise_files(folder):
     # the amplifier adds as much noise as the source: F = 2
     for d in ("fwd", "rev"):
         (folder / f"noise_{d}.txt").write_text("onoise_spectrum = 1.732051e-09\nonoise_rsa = 1e-09\nonoise_rsb = 1e-09\n")
+    (folder / "noise_temp.txt").write_text("v(tempk) = 2.900000e+02\n")
 
 
 def test_figures_from_signoff_dir(tmp_path):

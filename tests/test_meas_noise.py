@@ -14,6 +14,12 @@ def write_noise(path, source, load, others=(), extra=""):
         lines.append(f"onoise_{name}_thermal = {density:.10e}")
         lines.append(f"onoise_{name}_1overf = 0.0000000000e+00")
     path.write_text("\n".join(lines) + "\n" + extra)
+    write_temperature(path.parent, 290.0)
+
+
+def write_temperature(folder, kelvin):
+    """The deck's temperature file, as ngspice prints it."""
+    (folder / "noise_temp.txt").write_text(f"v(tempk) = {kelvin:.6e}\n")
 
 
 def swap(path):
@@ -86,3 +92,31 @@ def test_refuses_missing_file(tmp_path, run_meas):
     write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3)
     result = run_meas("noise", tmp_path)
     assert result.failed("noise_rev.txt", "missing file")
+
+
+def test_refers_to_290_kelvin(tmp_path, run_meas):
+    # F = 4 read at 358 K is F = 1 + 3 * 358/290 = 4.7034 at 290 K, 6.7242 dB.
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3, [("r1", math.sqrt(3))])
+    write_noise(tmp_path / "noise_rev.txt", 1.0, 0.3, [("r1", math.sqrt(3))])
+    swap(tmp_path / "noise_rev.txt")
+    write_temperature(tmp_path, 358.0)
+    result = run_meas("noise", tmp_path)
+    assert result.code == 0, result.err
+    assert result["nf_fwd_db"] == pytest.approx(6.7242, abs=1e-4)
+    assert result["nf_rev_db"] == pytest.approx(6.7242, abs=1e-4)
+
+
+def test_refuses_missing_temperature(tmp_path, run_meas):
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3)
+    write_noise(tmp_path / "noise_rev.txt", 1.0, 0.3)
+    (tmp_path / "noise_temp.txt").unlink()
+    result = run_meas("noise", tmp_path)
+    assert result.failed("noise_temp.txt", "missing file")
+
+
+def test_refuses_temperature_in_celsius(tmp_path, run_meas):
+    write_noise(tmp_path / "noise_fwd.txt", 1.0, 0.3)
+    write_noise(tmp_path / "noise_rev.txt", 1.0, 0.3)
+    write_temperature(tmp_path, 27.0)
+    result = run_meas("noise", tmp_path)
+    assert result.failed("noise_temp.txt", "outside")
