@@ -17,8 +17,3 @@ C {devices/lab_pin.sym} -300 -450 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} -300 -390 0 0 {name=l4 lab=vss}
 T {RT 50 ohm, the line impedance (rppd 8u/1.27u, 50.0 ohm simulated), 8u wide for current density at compression} -220 -560 0 0 0.25 0.25 {}
 T {CT 2 x 4.9 pF (57u squares, under the kit's 75u MIM limit) to vss: blocks DC so the choke sets the collector bias; 1.6 ohm at 10 GHz} -220 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -420 -500 0 0 {name=CWL model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -420 -530 0 0 {name=l5 lab=line}
-C {devices/lab_pin.sym} -420 -470 0 0 {name=l6 lab=vss}
-T {Estimated wire loads (cparasitic, 0.15 fF/um), to be removed when the cell is drawn:
-3 fF on line (20 um)} -560 -340 0 0 0.25 0.25 {}

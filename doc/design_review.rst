@@ -184,3 +184,80 @@ Cases from a second reading
        the top level.
      - ``tests/test_netlists.py``: every subcircuit is defined once across
        the netlists, and decks include only the top level and the fixture.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed schematic design was read by one reviewer with the specification
+and the plan, who simulated where a claim needed it. The repairs below were
+made before any leaf was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - DIR drove the forward switch and clamp directly. With DIR low at
+       0.285 V (slow_hot) the forward switch was barely on, and forward less
+       reverse S21 was 1.94 dB. Between about 0.42 and 0.6 V both lines were
+       clamped.
+     - blocks a requirement
+     - Two inverters in the bias cell drive all four switch and clamp gates
+       with complementary rail-to-rail levels from one threshold. With DIR
+       0.3 V inside its rail the difference is below 0.001 dB at tt,
+       slow_hot and fast_cold (match bench, schematic, no mismatch).
+     - Rows ``match_gain_dir_levels``, ``match_phase_dir_levels`` (30
+       samples at every corner) and ``mirror_error_dir_levels``, which rerun
+       the match and supply benches with ``dir_margin = 0.3``.
+   * - D2
+     - With a constant 2 mA reference each unit's gm follows 1/T, and S21
+       fell 3.0 to 3.3 dB from -20 to 85 C.
+     - blocks a requirement
+     - The iref pin takes a current proportional to absolute temperature,
+       2.0 mA at 27 C, and every bench draws it so. The change of S21 from
+       -20 to 85 C is 0.53 dB at tt, 0.73 dB at slow_hot and 0.29 dB at
+       fast_cold (tempco bench, schematic).
+     - Row ``s21_tempco`` (at most 1.5 dB) at every corner, with the supply,
+       headroom, mirror-error and collector-peak rows rerun on the new
+       reference.
+   * - D3
+     - The MIM capacitors alone took 126,500 um2, 84% of a 0.15 mm2 core.
+     - blocks a requirement
+     - The supply decap and the bias-line decoupling are thin-oxide NMOS
+       capacitors of the same charge (15 and 8 devices of 100/5 um), about
+       a twelfth of the MIM area. The terminations and DC blocks stay MIM,
+       since they carry the RF signal.
+     - An area goal of 150,000 um2 on the drawn core, and the sparam,
+       switchover and bias rows on the extracted core.
+   * - D4
+     - The noise figure was referred to the run's temperature, not to a
+       290 K source.
+     - wrong figure
+     - The reduction scales F - 1 by T/290, with T printed by the deck from
+       the simulator's own temperature. At tt the figure is 6.18 dB (noise
+       bench, schematic), against 6.06 dB before.
+     - ``tests/test_meas_noise.py``: a known answer at 358 K, and a missing
+       or implausible temperature, which must fail.
+   * - D5
+     - The outer- and inner-line B terminations carried 1.15 mA/um rms 5 dB
+       past the compression drive at fast_cold.
+     - device stress
+     - Every termination is 8 um wide at the same 50 ohm.
+     - The term schematic and its drawn layout (row ``term_drawn_match``).
+   * - D6
+     - The bdcell and boost benches stood resistor switches, 10 pF and an
+       ideal 2 mA source in for the bias cell.
+     - model fitted from stand-ins
+     - Both benches feed their cell from the bias cell itself, with the
+       bench's reference, supply and DIR sources.
+     - Rows ``bdcell_vc_peak``, ``bdcell_gm_spread`` and ``boost_gm_spread``.
+   * - D7
+     - The datasheet and the failure notes gave figures that no run made.
+     - wrong figure
+     - Those figures were removed or now name their run.
+     - The documents themselves.

@@ -1,0 +1,18 @@
+* CAUDA term return loss
+
+* the line sits at the supply, as it does through its choke
+V1 line 0 dc {vdd} ac 1 portnum 1 z0 50
+X1 line 0 term
+
+* ngspice's .sp needs two ports, so port 2 drives nothing
+V2 spare 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+let Rbase = 50
+sp lin 1 10g 10g
+let s11_db = db(s_1_1)
+print s11_db
+.endc
+
+.end
