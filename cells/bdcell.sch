@@ -26,9 +26,6 @@ N -40 -210 -40 -140 {lab=bi}
 N -200 -140 -140 -140 {lab=bi}
 N -140 -140 -40 -140 {lab=bi}
 N -40 -140 140 -140 {lab=bi}
-C {sg13g2_pr/cap_cpara.sym} -140 -110 0 0 {name=CWI model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -140 -140 0 0 {name=l3 lab=bi}
-C {devices/lab_pin.sym} -140 -80 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 160 -140 0 0 {name=QI[1:12] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 180 -170 0 1 {name=l5 lab=inner}
 C {devices/lab_pin.sym} 180 -140 0 1 {name=l6 lab=vss}
@@ -51,9 +48,6 @@ N -40 130 -40 200 {lab=bo}
 N -200 200 -140 200 {lab=bo}
 N -140 200 -40 200 {lab=bo}
 N -40 200 140 200 {lab=bo}
-C {sg13g2_pr/cap_cpara.sym} -140 230 0 0 {name=CWO model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -140 200 0 0 {name=l12 lab=bo}
-C {devices/lab_pin.sym} -140 260 0 0 {name=l13 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 160 200 0 0 {name=QO[1:7] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 180 170 0 1 {name=l14 lab=outer}
 C {devices/lab_pin.sym} 180 200 0 1 {name=l15 lab=vss}
@@ -74,11 +68,3 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -40 430 0 0 {name=l21 lab=inner}
 C {devices/lab_pin.sym} -40 490 0 0 {name=l22 lab=vss}
 T {tap padding, 100 fF each (8.11u square): keeps both lines at 40 to 60 ohm in either DIR mode} 120 440 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=CWOUT model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} -200 570 0 0 {name=l23 lab=outer}
-C {devices/lab_pin.sym} -200 630 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -40 600 0 0 {name=CWIN model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} -40 570 0 0 {name=l25 lab=inner}
-C {devices/lab_pin.sym} -40 630 0 0 {name=l26 lab=vss}
-T {Estimated wire loads (cparasitic, 0.15 fF/um), to be removed when the cell is drawn:
-15 fF on outer and inner (100 um each), 5 fF on bi and bo (33 um each)} 120 580 0 0 0.25 0.25 {}
