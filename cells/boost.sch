@@ -26,9 +26,7 @@ N -40 -210 -40 -140 {lab=bf}
 N -200 -140 -140 -140 {lab=bf}
 N -140 -140 -40 -140 {lab=bf}
 N -40 -140 140 -140 {lab=bf}
-C {sg13g2_pr/cap_cpara.sym} -140 -110 0 0 {name=CWF model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} -140 -140 0 0 {name=l3 lab=bf}
-C {devices/lab_pin.sym} -140 -80 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 160 -140 0 0 {name=QF[1:16] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 180 -170 0 1 {name=l5 lab=y}
 C {devices/lab_pin.sym} 180 -140 0 1 {name=l6 lab=vss}
@@ -51,9 +49,7 @@ N -40 130 -40 200 {lab=br}
 N -200 200 -140 200 {lab=br}
 N -140 200 -40 200 {lab=br}
 N -40 200 140 200 {lab=br}
-C {sg13g2_pr/cap_cpara.sym} -140 230 0 0 {name=CWR model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} -140 200 0 0 {name=l12 lab=br}
-C {devices/lab_pin.sym} -140 260 0 0 {name=l13 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 160 200 0 0 {name=QR[1:16] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 180 170 0 1 {name=l14 lab=x}
 C {devices/lab_pin.sym} 180 200 0 1 {name=l15 lab=vss}
@@ -65,11 +61,3 @@ C {devices/lab_pin.sym} 180 330 0 0 {name=l18 lab=vss}
 T {y to x: 16 units, 8 mA, 58 mS at 10 GHz (boost bench, tt) into the 50 ohm of inner line A} 320 170 0 0 0.25 0.25 {}
 T {CCR 100 fF (8.11u square)} 320 195 0 0 0.25 0.25 {}
 T {RBR 250 ohm = 4k/16 (0.79u/0.5u, 251 ohm simulated)} 320 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -200 460 0 0 {name=CWX model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -200 430 0 0 {name=l19 lab=x}
-C {devices/lab_pin.sym} -200 490 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -40 460 0 0 {name=CWY model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -40 430 0 0 {name=l21 lab=y}
-C {devices/lab_pin.sym} -40 490 0 0 {name=l22 lab=vss}
-T {Estimated wire loads (cparasitic, 0.15 fF/um), to be removed when the cell is drawn:
-10 fF on x and y (67 um each), 5 fF on bf and br (33 um each)} 120 440 0 0 0.25 0.25 {}
