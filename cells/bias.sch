@@ -137,11 +137,3 @@ T {CDF and CDR are 4 thin-oxide NMOS capacitors on each line (100u/5u in 10 fing
 at 0.95 V, 24.8 pF in all), the charge of the former three 74u MiMs in a twelfth of the area. They are
 the RF ground of the base resistors. When a switch closes onto an empty line, iref charging them ramps
 the line over 8 to 13 ns. Fingers 5u long keep the channel's own RC corner near 1 GHz.} 340 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CWF model=cparasitic C=90f spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l45 lab=vbf}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWR model=cparasitic C=90f spiceprefix=X}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l47 lab=vbr}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l48 lab=vss}
-T {Estimated wire loads (cparasitic, 0.15 fF/um), to be removed when the cell is drawn:
-90 fF on vbf and vbr (600 um each, across both stages and the boost)} 340 270 0 0 0.25 0.25 {}

@@ -22,11 +22,12 @@ Cause
    its full gain there.
 
 Fix
-   The decap cell damps the resonance with a second capacitor of 60 pF in
-   series with 3.7 ohm beside 38 pF. Every base resistor is 4 kohm divided by
-   its unit count, which puts the coupling high-pass at 1.5 to 2 GHz. The
-   outward and boost coupling capacitors were cut to 80 fF and 100 fF, which
-   lowers the gain to about 20 dB. K is now above 2.5 from 0.1 to 40 GHz at
+   The decap cell damps the resonance with a second capacitor in series
+   with a resistor beside a plain one (now 57 pF and 3.3 ohm beside 38 pF,
+   as the decap schematic gives them). Every base resistor is 4 kohm divided
+   by its unit count, which raises the coupling high-pass. The outward and
+   boost coupling capacitors were cut to 80 fF and 100 fF, which lowers the
+   gain to about 20 dB. K is now above 2.5 from 0.1 to 40 GHz at
    all four corners (sparam bench, schematic netlist).
 
 Bench supply current counted its own mirror
@@ -57,9 +58,10 @@ Cause
    the kit's own DRC.
 
 Fix
-   Every large capacitor is an array of equal MIMs under the limit: the
-   decap 5 and 8 of 70 um, each termination 2 of 57 um, each bias line 3 of
-   74 um.
+   Every large capacitor was made an array of equal MIMs under the limit.
+   The decap and the bias-line decoupling have since become thin-oxide NMOS
+   capacitors to fit the core area, and each termination is 2 MIMs of
+   57 um.
 
 Operating point lost to a self-heating NaN
 ------------------------------------------
@@ -112,3 +114,20 @@ Fix
    above its gate, near the output's own drop. iref is 2.01 mA at typical and
    1.92 mA at slow_cold (bias bench, schematic). The bias bench and every
    whole-amplifier bench share this source in ``benches/sources.spice``.
+
+Temperature sweep that stayed at the corner's temperature
+---------------------------------------------------------
+
+Seen
+   The first tempco deck printed the same reverse S21 at 85 C as at 27 C
+   (19.58 dB at tt, schematic), and a change of 0 dB for that direction.
+
+Cause
+   ``reset``, which the deck needs after ``alterparam`` to change DIR,
+   restores the temperature that the run was started at, so the
+   ``option temp`` given before it was lost.
+
+Fix
+   The deck sets ``option temp`` after every ``reset``. The run log then
+   shows each analysis at -20 C or 85 C, and the change is 0.53 dB in both
+   directions at tt (tempco bench, schematic).

@@ -1,0 +1,275 @@
+# bias layout
+
+gds readonly true
+gds read devices.gds
+load bias
+snap internal
+
+# Forward parts are drawn on the left and mirrored about the centre line
+# for their reverse twins, so that both directions see the same layout.
+set centre 54.9
+set width [expr {2 * $centre}]
+
+# rows, bottom to top: reference units, iref bus, PMOS, NMOS, line capacitors
+set unit_y 7.8
+set rb_low 3.45
+set rb_high 4.05
+set iref_low 11.9
+set iref_high 12.7
+set pmos_y 14.1
+set tap_low 15.65
+set tap_high 16.05
+set nmos_y 17.6
+set track_low 16.9
+set track_high 17.7
+set cap_y 24.93
+set cap_pitch_y 11.2
+set cap_rows 4
+set rail_low [expr {$cap_y + ($cap_rows - 1) * $cap_pitch_y + 5.6}]
+set height [expr {$rail_low + 3}]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# paint a box and its mirror image
+proc both {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {2 * $::centre - $x2}] $y1 [expr {2 * $::centre - $x1}] $y2
+}
+
+proc put {cell orient x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0
+}
+
+# place a cell on the left and its mirror image on the right
+proc twin {cell orient x y} {
+    put $cell $orient $x $y
+    put $cell ${orient}h [expr {2 * $::centre - $x}] $y
+}
+
+# generate the MOS devices, each with one gate bar on top
+# The generator's guard ring and gate-bar Metal2 break pSD.j and M2.b, so
+# both are left out and the wells and ties are drawn here.
+box values 0 0 0 0
+set mos "guard 0 conn_gates 1 botc 0 viagate 0 doports 0"
+set cap [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 5 nf 10 \
+    guard 0 conn_gates 1 botc 0 viasrc 0 viadrn 0 doports 0]
+set switch [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 54 {*}$mos viasrc 0 viadrn 100]
+set feed [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 4 {*}$mos viasrc 0 viadrn 100]
+set inv_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 2 {*}$mos viasrc 100 viadrn 100]
+set inv_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 {*}$mos viasrc 0 viadrn 100]
+set clamp [magic::gencell_makecell sg13g2::sg13_lv_nmos w 5 l 0.13 nf 4 {*}$mos viasrc 0 viadrn 100]
+load bias
+
+# draw the rails and the vss straps down both edges
+rect m2 0 0 $width 3
+rect m2 0 $rail_low $width $height
+both m1 0.1 0.4 0.45 [expr {$cap_y + ($cap_rows - 1) * $cap_pitch_y - 5.43}]
+both via1 0.15 0.5 0.4 2.5
+
+# place the reference units QR, each with its ballast RER beside the emitter
+set unit_x [list [expr {$centre - 13.6}] [expr {$centre - 4.3}]]
+foreach x $unit_x {
+    twin npn13G2 0 $x $unit_y
+    twin rppd_w4u5_l0u5 90 [expr {$x - 4.86}] [expr {$unit_y + 2.25}]
+
+    # tie the ring sides down to the rail
+    # The kit's npn13G2 ring has no contacts, so the substrate would float.
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * 2.75}]
+        set outer [expr {$x + $side * 3.05}]
+        both psc [expr {min($inner, $outer)}] [expr {$unit_y - 2.6}] \
+            [expr {max($inner, $outer)}] [expr {$unit_y + 3.0}]
+        both m1 [expr {min($inner, $outer)}] 0.4 [expr {max($inner, $outer)}] [expr {$unit_y - 2.6}]
+        both via1 [expr {min($inner, $outer)}] 0.5 [expr {max($inner, $outer)}] 2.5
+    }
+
+    # take the emitter to the ballast and the ballast to the rail
+    both m2 [expr {$x - 4.23}] [expr {$unit_y - 0.5}] [expr {$x - 0.5}] [expr {$unit_y + 0.5}]
+    both via1 [expr {$x - 4.18}] [expr {$unit_y - 0.4}] [expr {$x - 3.98}] [expr {$unit_y + 0.4}]
+    both m1 [expr {$x - 5.29}] 0.4 [expr {$x - 4.99}] [expr {$unit_y}]
+    both via1 [expr {$x - 5.24}] 0.5 [expr {$x - 5.04}] 2.5
+
+    # drop the base to rb and lift the collector to iref
+    both m1 [expr {$x - 0.3}] $rb_low [expr {$x + 0.3}] [expr {$unit_y - 1.1}]
+    both via1 [expr {$x - 0.2}] [expr {$rb_low + 0.1}] [expr {$x + 0.2}] [expr {$rb_high - 0.1}]
+    both m1 [expr {$x - 0.3}] [expr {$unit_y + 1.1}] [expr {$x + 0.3}] $iref_high
+    both via1 [expr {$x - 0.2}] [expr {$iref_low + 0.1}] [expr {$x + 0.2}] [expr {$iref_high - 0.1}]
+}
+rect m2 [expr {$centre - 14.0}] $rb_low [expr {$centre + 14.0}] $rb_high
+
+# place RBR on the centre line, from rb up to rt
+set rbr_y 6.5
+put rppd_w0u5_l1u69 0 [expr {$centre - 0.25}] $rbr_y
+rect m1 [expr {$centre - 0.23}] $rb_low [expr {$centre + 0.23}] [expr {$rbr_y - 0.13}]
+rect via1 [expr {$centre - 0.15}] [expr {$rb_low + 0.1}] [expr {$centre + 0.15}] [expr {$rb_high - 0.1}]
+rect m1 [expr {$centre - 0.23}] [expr {$rbr_y + 1.82}] [expr {$centre + 0.23}] 12.65
+
+# run the iref bus and feed it from its pin
+rect m2 4.0 $iref_low [expr {$width - 4.0}] $iref_high
+rect m3 [expr {$centre - 11.5}] 0 [expr {$centre - 8.5}] 3
+rect m3 [expr {$centre - 10.3}] 3 [expr {$centre - 9.7}] $iref_high
+rect via2 [expr {$centre - 10.2}] [expr {$iref_low + 0.1}] [expr {$centre - 9.8}] [expr {$iref_high - 0.1}]
+
+# place the line switches MSF and MSR, sources to iref and drains to Metal3
+set switch_x 18.5
+twin $switch 0 $switch_x $pmos_y
+for {set strip 0} {$strip <= 54} {incr strip} {
+    set x [expr {$switch_x - 13.77 + $strip * 0.51}]
+    if {$strip % 2} {
+        both m1 [expr {$x - 0.13}] 11.95 [expr {$x + 0.13}] [expr {$pmos_y - 0.9}]
+    } else {
+        both via2 [expr {$x - 0.1}] [expr {$pmos_y - 0.7}] [expr {$x + 0.1}] [expr {$pmos_y + 0.5}]
+    }
+}
+both m1 [expr {$switch_x - 13.4}] 11.95 [expr {$switch_x + 13.4}] 12.65
+both via1 [expr {$switch_x - 13.3}] 12.05 [expr {$switch_x + 13.3}] 12.55
+both m3 [expr {$switch_x - 13.97}] [expr {$pmos_y - 0.8}] [expr {$switch_x + 13.97}] [expr {$pmos_y + 0.6}]
+
+# place MTR on the centre line, drains to iref, sources to rt and gate to vss
+put $feed 0 $centre $pmos_y
+foreach x {-1.02 0 1.02} {
+    rect m2 [expr {$centre + $x - 0.1}] 12.5 [expr {$centre + $x + 0.1}] [expr {$pmos_y - 1.0}]
+}
+foreach x {-0.51 0.51} {
+    rect m1 [expr {$centre + $x - 0.13}] 12.25 [expr {$centre + $x + 0.13}] [expr {$pmos_y - 0.9}]
+}
+rect m1 [expr {$centre - 0.64}] 12.25 [expr {$centre + 0.64}] 12.65
+both m1 [expr {$centre + 0.9}] [expr {$pmos_y + 1.045}] [expr {$centre + 2.05}] [expr {$pmos_y + 1.205}]
+both m1 [expr {$centre + 1.65}] [expr {$pmos_y + 0.9}] [expr {$centre + 2.05}] [expr {$pmos_y + 1.35}]
+both via1 [expr {$centre + 1.75}] [expr {$pmos_y + 1.0}] [expr {$centre + 1.95}] [expr {$pmos_y + 1.25}]
+both m2 [expr {$centre + 1.65}] [expr {$pmos_y + 0.9}] [expr {$centre + 2.05}] [expr {$cap_y - 5.48}]
+both via1 [expr {$centre + 1.75}] [expr {$cap_y - 5.73}] [expr {$centre + 1.95}] [expr {$cap_y - 5.53}]
+
+# stack each inverter's NMOS over its PMOS, MIP2 and MIN2 left, MIP and MIN right
+set inverter_x [expr {$centre - 6}]
+twin $inv_p 0 $inverter_x $pmos_y
+twin $inv_n 180 [expr {$inverter_x - 0.255}] $nmos_y
+both m2 [expr {$inverter_x - 0.1}] [expr {$pmos_y + 0.8}] [expr {$inverter_x + 0.1}] [expr {$nmos_y - 0.8}]
+foreach x {-0.51 0.51} {
+    both m2 [expr {$inverter_x + $x - 0.1}] [expr {$pmos_y + 0.8}] [expr {$inverter_x + $x + 0.1}] $tap_high
+    both via1 [expr {$inverter_x + $x - 0.1}] [expr {$tap_low + 0.1}] [expr {$inverter_x + $x + 0.1}] [expr {$tap_high - 0.1}]
+}
+both m1 [expr {$inverter_x - 0.64}] [expr {$nmos_y + 0.9}] [expr {$inverter_x - 0.38}] [expr {$cap_y - 5.6}]
+
+# join each inverter's gates on Metal2
+both m1 [expr {$inverter_x + 0.4}] [expr {$pmos_y + 1.045}] [expr {$inverter_x + 1.5}] [expr {$pmos_y + 1.205}]
+both m1 [expr {$inverter_x - 0.1}] [expr {$nmos_y - 1.205}] [expr {$inverter_x + 1.5}] [expr {$nmos_y - 1.045}]
+foreach y [list [expr {$pmos_y + 1.125}] [expr {$nmos_y - 1.125}]] {
+    both m1 [expr {$inverter_x + 1.1}] [expr {$y - 0.225}] [expr {$inverter_x + 1.5}] [expr {$y + 0.225}]
+    both via1 [expr {$inverter_x + 1.2}] [expr {$y - 0.125}] [expr {$inverter_x + 1.4}] [expr {$y + 0.125}]
+}
+both m2 [expr {$inverter_x + 1.1}] [expr {$pmos_y + 0.9}] [expr {$inverter_x + 1.5}] [expr {$track_high + 0.1}]
+
+# run dirbuf left and dirb right on Metal3
+set turn 35.4
+rect m3 [expr {$turn - 0.3}] $track_low [expr {$inverter_x + 0.3}] $track_high
+rect via2 [expr {$inverter_x - 0.1}] [expr {$track_low + 0.2}] [expr {$inverter_x + 0.1}] [expr {$track_high - 0.2}]
+rect m3 [expr {$inverter_x + 1.0}] $track_low [expr {$width - $turn + 0.3}] $track_high
+rect via2 [expr {$inverter_x + 1.2}] [expr {$track_low + 0.2}] [expr {$inverter_x + 1.4}] [expr {$track_high - 0.2}]
+rect via2 [expr {$width - $inverter_x - 0.1}] [expr {$track_low + 0.2}] [expr {$width - $inverter_x + 0.1}] [expr {$track_high - 0.2}]
+
+# bring dir from its pin to the MIP gate
+rect m3 [expr {$centre + 8.5}] 0 [expr {$centre + 11.5}] 3
+rect m3 [expr {$centre + 9.7}] 3 [expr {$centre + 10.3}] [expr {$pmos_y + 1.85}]
+rect m3 [expr {$width - $inverter_x - 1.6}] [expr {$pmos_y + 1.2}] [expr {$centre + 10.3}] [expr {$pmos_y + 1.85}]
+rect via2 [expr {$width - $inverter_x - 1.4}] [expr {$pmos_y + 1.35}] [expr {$width - $inverter_x - 1.2}] [expr {$pmos_y + 1.7}]
+
+# place the clamps RCF and MCF with the MCF tie
+set clamp_x 33.6
+set clamp_y 6.4
+set rc_x 27.9
+set rc_y 6.8
+twin rppd_w4u_l3u5 0 $rc_x $rc_y
+twin $clamp 0 $clamp_x $clamp_y
+both psubdiff [expr {$clamp_x - 1.3}] 2.55 [expr {$clamp_x + 1.3}] 2.95
+both psc [expr {$clamp_x - 1.1}] 2.6 [expr {$clamp_x + 1.1}] 2.9
+both via1 [expr {$clamp_x - 1.0}] 2.65 [expr {$clamp_x + 1.0}] 2.85
+foreach x {-0.51 0.51} {
+    both m1 [expr {$clamp_x + $x - 0.13}] 2.6 [expr {$clamp_x + $x + 0.13}] [expr {$clamp_y - 2.4}]
+}
+both m2 [expr {$clamp_x - 1.12}] [expr {$clamp_y + 1.9}] [expr {$clamp_x + 1.12}] [expr {$clamp_y + 2.375}]
+both m2 [expr {$rc_x + 3.0}] [expr {$rc_y - 0.5}] [expr {$clamp_x - 0.92}] [expr {$rc_y - 0.06}]
+both via1 [expr {$rc_x + 3.1}] [expr {$rc_y - 0.38}] [expr {$rc_x + 3.8}] [expr {$rc_y - 0.18}]
+
+# take dirbuf and dirb down to the switch and clamp gates
+both m1 [expr {$switch_x + 13.6}] [expr {$pmos_y + 1.045}] [expr {$turn + 0.3}] [expr {$pmos_y + 1.205}]
+both m1 [expr {$clamp_x + 0.9}] [expr {$clamp_y + 2.545}] [expr {$turn + 0.3}] [expr {$clamp_y + 2.705}]
+foreach y [list [expr {$pmos_y + 1.125}] [expr {$clamp_y + 2.625}]] {
+    both m1 [expr {$turn - 0.3}] [expr {$y - 0.225}] [expr {$turn + 0.3}] [expr {$y + 0.225}]
+    both m2 [expr {$turn - 0.3}] [expr {$y - 0.225}] [expr {$turn + 0.3}] [expr {$y + 0.225}]
+    both via1 [expr {$turn - 0.2}] [expr {$y - 0.125}] [expr {$turn + 0.2}] [expr {$y + 0.125}]
+    both via2 [expr {$turn - 0.2}] [expr {$y - 0.125}] [expr {$turn + 0.2}] [expr {$y + 0.125}]
+}
+both m3 [expr {$turn - 0.3}] [expr {$clamp_y + 2.3}] [expr {$turn + 0.3}] $track_high
+
+# draw the PMOS well and its vdd tap, fed at both edges on Metal3
+rect nwell 0.55 [expr {$pmos_y - 1.5}] [expr {$width - 0.55}] [expr {$tap_high + 0.3}]
+rect nsubdiff 0.8 $tap_low [expr {$width - 0.8}] $tap_high
+rect nsc 1.0 [expr {$tap_low + 0.05}] [expr {$width - 1.0}] [expr {$tap_high - 0.05}]
+both m2 0.7 [expr {$tap_low - 0.1}] 2.1 [expr {$tap_high + 0.1}]
+both via1 1.1 [expr {$tap_low + 0.1}] 1.9 [expr {$tap_high - 0.1}]
+both via2 1.1 [expr {$tap_low + 0.1}] 1.9 [expr {$tap_high - 0.1}]
+both m3 0.6 [expr {$tap_low - 0.1}] 2.2 $height
+both via2 0.8 [expr {$rail_low + 0.2}] 2.0 [expr {$height - 0.2}]
+
+# place the line capacitors CDF and CDR, each row on its own tie strip
+for {set row 0} {$row < $cap_rows} {incr row} {
+    set y [expr {$cap_y + $row * $cap_pitch_y}]
+    twin $cap 0 27.7 $y
+    for {set finger 0} {$finger <= 10} {incr finger} {
+        set strip [expr {27.7 - 26.9 + $finger * 5.38}]
+        both m1 [expr {$strip - 0.13}] [expr {$y - 5.6}] [expr {$strip + 0.13}] [expr {$y - 4.9}]
+    }
+    rect psubdiff 0.1 [expr {$y - 5.83}] [expr {$width - 0.1}] [expr {$y - 5.43}]
+    rect psc 0.3 [expr {$y - 5.78}] [expr {$width - 0.3}] [expr {$y - 5.48}]
+}
+
+# strap the gate bars to the switch drains and the RCF top terminal
+set top_bar [expr {$cap_y + ($cap_rows - 1) * $cap_pitch_y + 5.025}]
+foreach finger {1 3 5 7 9} {
+    set x [expr {27.7 - 24.21 + $finger * 5.38}]
+    set bottom [expr {$cap_y + 4.9}]
+    if {$finger <= 5} {
+        set bottom [expr {$pmos_y - 0.8}]
+    }
+    if {$finger == 5} {
+        set bottom [expr {$rc_y + 3.5}]
+    }
+    both m3 [expr {$x - 1}] $bottom [expr {$x + 1}] [expr {$top_bar + 0.3}]
+    for {set row 0} {$row < $cap_rows} {incr row} {
+        set bar [expr {$cap_y + $row * $cap_pitch_y + 5.025}]
+        both via2 [expr {$x - 0.9}] $bar [expr {$x + 0.9}] [expr {$bar + 0.2}]
+    }
+}
+set x [expr {27.7 - 24.21 + 5 * 5.38}]
+both m2 [expr {$x - 0.9}] [expr {$rc_y + 3.53}] [expr {$x + 0.9}] [expr {$rc_y + 4.03}]
+both via1 [expr {$x - 0.8}] [expr {$rc_y + 3.68}] [expr {$x + 0.8}] [expr {$rc_y + 3.88}]
+both via2 [expr {$x - 0.8}] [expr {$rc_y + 3.68}] [expr {$x + 0.8}] [expr {$rc_y + 3.88}]
+
+# drop the vbf and vbr pins onto the top gate bars
+both m3 [expr {$centre - 21.5}] [expr {$height - 3}] [expr {$centre - 18.5}] $height
+both m3 [expr {$centre - 20.9}] [expr {$top_bar - 0.2}] [expr {$centre - 19.1}] [expr {$height - 3}]
+both via2 [expr {$centre - 20.8}] $top_bar [expr {$centre - 19.2}] [expr {$top_bar + 0.2}]
+
+# label the ports
+set pins [list \
+    iref m3 [expr {$centre - 11.5}] 0 [expr {$centre - 8.5}] 3 \
+    dir m3 [expr {$centre + 8.5}] 0 [expr {$centre + 11.5}] 3 \
+    vbf m3 [expr {$centre - 21.5}] [expr {$height - 3}] [expr {$centre - 18.5}] $height \
+    vbr m3 [expr {$centre + 18.5}] [expr {$height - 3}] [expr {$centre + 21.5}] $height \
+    vdd m2 0 $rail_low $width $height \
+    vss m2 0 0 $width 3]
+set number 1
+foreach {name layer x1 y1 x2 y2} $pins {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $number
+    incr number
+}
+
+gds write bias
+quit -noprompt

@@ -70,8 +70,8 @@ The sign-off tool `signoff` is required, as are ngspice 45, xschem, Python 3 wit
 | pin | kind | range |
 |---|---|---|
 | rfa, rfb | RF, 50 ohm, DC-blocked on chip | 7 to 13 GHz |
-| dir | CMOS input, static | 0 forward (rfa to rfb), 1 reverse |
-| iref | reference current into the pin | 2.0 mA from a PMOS source on VDD |
+| dir | CMOS input, static, buffered in the bias cell | 0 forward (rfa to rfb), 1 reverse, up to 0.3 V inside either rail |
+| iref | reference current into the pin, proportional to absolute temperature | 2.0 mA at 27 C (1.69 mA at -20 C, 2.38 mA at 85 C) from a PMOS source on VDD |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | ground | |
 
