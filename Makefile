@@ -28,6 +28,11 @@ build/layout/%.gds: layout/%.tcl build/layout/devices.gds
 # The core places every leaf
 build/layout/core.gds: $(LEAVES:%=build/layout/%.gds)
 
+# Picture of the drawn core for the datasheet
+picture: doc/core_layout.png
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	python3 layout/picture.py $< $@
+
 # xschem finds each cell's own symbol (its port order) beside the schematic.
 # It needs ~/.xschem, and memory undo so that parallel runs do not collide.
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -80,4 +85,4 @@ clean:
 	rm -rf build
 
 
-.PHONY: all setup netlist layout sim crossings test check clean
+.PHONY: all setup netlist layout picture sim crossings test check clean
