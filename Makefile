@@ -59,6 +59,18 @@ sim: setup netlist layout
 	python3 -m meas.table signoff/cauda.toml build/signoff README.md
 	python3 -m meas.plot build/signoff doc
 
+# Run the main benches at every corner without mismatch on the schematic
+# and on the extracted netlists, and tabulate both for the documents
+COMPARE_BENCHES := sparam match compress supply tempco noise switchover
+compare: setup netlist layout
+	@for netlist in schematic extracted; do for bench in $(COMPARE_BENCHES); do \
+	  echo "$$netlist $$bench"; done; done | xargs -P 2 -L 1 sh -c \
+	  'flag=$$( [ $$0 = schematic ] && echo --schematic ); \
+	   signoff sim signoff/cauda.toml $$1 --samples 0 $$flag --out build/signoff/$$0.$$1 \
+	     >build/compare.$$0.$$1.log 2>&1 \
+	   && echo "compare: $$1 on the $$0 done" || { echo "compare: $$1 on the $$0 failed"; exit 255; }'
+	python3 -m meas.compare signoff/cauda.toml build/signoff doc/layout_figures.inc
+
 # Run the shortest benches once at the corner crossings outside CI
 CROSSINGS := fast_hot slow_fastpass fast_slowpass
 CROSSING_BENCHES := sparam supply bdcell boost bias
@@ -85,4 +97,4 @@ clean:
 	rm -rf build
 
 
-.PHONY: all setup netlist layout picture sim crossings test check clean
+.PHONY: all setup netlist layout picture sim compare crossings test check clean

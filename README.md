@@ -13,9 +13,13 @@ CAUDA is a switchless bidirectional amplifier for the 7 to 13 GHz element path o
 
 Every gain device is built from one unit, an npn13G2 with Nx = 1 at 0.5 mA behind its own 44 ohm rppd ballast. The inward device of a cell has 12 units and carries the gain, the outward device has 7 units and is sized for the collector peak, and the boost has 16 units each way. Each line reaches VDD through a 5 nH choke at its terminated end. The lines and chokes are lumped inductors with a Q of 10 at 10 GHz, outside the active core.
 
+The active core is drawn in Magic as one cell, mirror-symmetric about the boost, in 422 by 242 um (102,000 um2). Every inductor node is a TopMetal2 pin on the core's top or bottom edge, placed for the line inductors and chokes. Every bench simulates the core extracted from that layout.
+
+![core layout](doc/core_layout.png)
+
 ## Results at typical
 
-The table is written by `make sim` from `signoff sim` runs of each bench at the typical corner (tt, 1.2 V, 27 C) on the schematic netlists. Rows with 30 mismatch samples show the worst sample.
+The table is written by `make sim` from `signoff sim` runs of each bench at the typical corner (tt, 1.2 V, 27 C) on the extracted core and leaves. Rows with 30 mismatch samples show the worst sample.
 
 <!-- results: written by make sim from the runs of signoff sim -->
 | Row | Bench | Figure | Typical | Limit | Unit | Netlist |
@@ -57,13 +61,15 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the cells, runs every bench at typical and writes the table above |
-| `make check` | netlists the cells, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
+| `make sim` | installs the Python packages, builds the netlists and layouts, runs every bench at typical side by side and writes the table above and the datasheet plots |
+| `make check` | installs the Python packages, builds the netlists and layouts, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
+| `make layout` | draws every leaf and the core from their Magic scripts into `build/layout/` |
+| `make picture` | writes the picture of the core layout in `doc/` |
 | `make crossings` | runs the shortest benches once at the corner crossings outside CI |
 
 `make check` is the test command that CI runs (`.ci/run`).
 
-The sign-off tool `signoff` is required, as are ngspice 45, xschem, Python 3 with numpy, scikit-rf and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and CAUDA is in that state now: its layout and its behavioural model are not built yet.
+The sign-off tool `signoff` is required, as are ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Python 3 (make installs numpy, scikit-rf, pytest and matplotlib from `requirements.txt`), and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and CAUDA is in that state now: its behavioural model and its two planted circuit faults are not built yet.
 
 ## Pins
 
@@ -80,9 +86,10 @@ The sign-off tool `signoff` is required, as are ngspice 45, xschem, Python 3 wit
 | folder | contents |
 |---|---|
 | `cells/` | xschem schematics of the leaf cells: bdcell, boost, bias, term, dcblock, decap |
+| `layout/` | one Magic Tcl script for each leaf and for the core, the kit devices they place, and the layout picture |
 | `src/` | hand-written SPICE levels: core, cauda and the inductor model ind |
 | `benches/` | ngspice testbenches, one per figure group, the shared fixture and sources, and the crossing corners |
 | `meas/` | Python that reduces the bench output to figures, run as each bench's post |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole amplifier, the core and each leaf), the locked limits and the pending list |
 | `doc/` | datasheet, corner crossings, design review and design failures |
-| `tests/` | unit tests of the measurements and netlists |
+| `tests/` | unit tests of the measurements and netlists, and the planted faults |
