@@ -5,118 +5,102 @@ gds read devices.gds
 load decap
 snap internal
 
-# set the outline, three columns of five capacitors with RD under the vdd rail
+# Three columns of five capacitors lie on their side, with 50 um fingers
+# running along x and the gate bar at the right end. Rows 0 and 1 (C1) and
+# rows 2 and 3 (C2) share their middle source strip, and a substrate tie
+# runs below each pair and below row 4 (C2), so that no diffusion lies more
+# than 12 um from a tie. RD sits under the vdd rail.
 set columns 3
-set rows 5
 set pitch_x 54.4
-set pitch_y 11.2
 set first_x 27.7
-set first_y 8.0
 set width [expr {2 * $first_x + ($columns - 1) * $pitch_x}]
-set top_row [expr {$first_y + ($rows - 1) * $pitch_y}]
-set rd_y [expr {$top_row + 6.1}]
+set half 5.53
+set shared 10.76
+set tie 0.4
+set space 0.3
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# stack the rows and ties from the bottom edge
+set tie_y [list 0.3]
+set row_y [list [expr {0.3 + $tie + $space + $half}]]
+lappend row_y [expr {[lindex $row_y 0] + $shared}]
+lappend tie_y [expr {[lindex $row_y 1] + $half + $space}]
+lappend row_y [expr {[lindex $tie_y 1] + $tie + $space + $half}]
+lappend row_y [expr {[lindex $row_y 2] + $shared}]
+lappend tie_y [expr {[lindex $row_y 3] + $half + $space}]
+lappend row_y [expr {[lindex $tie_y 2] + $tie + $space + $half}]
+set rows_top [expr {[lindex $row_y 4] + $half}]
+set rd_y [expr {$rows_top + 0.8}]
 set rail_low [expr {$rd_y + 0.3}]
 set height [expr {$rail_low + 3}]
+set bus_low [expr {$rd_y - 0.5}]
+set bus_high [expr {$rd_y - 0.04}]
 
-# generate the capacitor unit, 10 fingers of 10u/5u with one gate bar on top
-# The kit generator's guard ring sits too close to the gates on the side
-# without gate contacts (pSD.j), and its Metal2 on the source and drain strips
-# comes too close to the gate bar (M2.b), so both are left out and each row
-# gets a substrate tie strip of its own instead.
+# generate the capacitor unit, 2 fingers of 50u/5u joined by a Metal1 gate bar
+# The generator's guard ring sits too close to the gates on the side without
+# gate contacts (pSD.j), and its Metal2 on the strips and on the gate bar
+# comes too close to its neighbours (M2.b), so all of them are left out. The
+# ties and the gate vias are drawn here instead.
 box values 0 0 0 0
-set cap [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 5 nf 10 \
-    guard 0 conn_gates 1 botc 0 viasrc 0 viadrn 0 doports 0]
+set cap [magic::gencell_makecell sg13g2::sg13_lv_nmos w 50 l 5 nf 2 \
+    guard 0 conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
 load decap
 
-# place C2 in rows 0 to 2 and C1 in rows 3 and 4
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$first_y + $row * $pitch_y}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$first_x + $column * $pitch_x}]
+# place the units and lift each gate bar to Metal3
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {$first_x + $column * $pitch_x}]
+    foreach y $row_y {
         box values ${x}um ${y}um ${x}um ${y}um
-        getcell $cap child 0 0
+        getcell $cap 90 child 0 0
 
-        # run every source and drain strip down into the tie
-        for {set finger 0} {$finger <= 10} {incr finger} {
-            set strip [expr {$x - 26.9 + $finger * 5.38}]
-            box values [expr {$strip - 0.13}]um [expr {$y - 5.6}]um \
-                [expr {$strip + 0.13}]um [expr {$y - 4.9}]um
-            paint m1
-        }
+        # keep the lowest gate vias clear of the vss rail
+        set pad_low [expr {max($y - 5.2, 3.3)}]
+        rect m1 [expr {$x + 25.045}] [expr {$y - 5.2}] [expr {$x + 25.8}] [expr {$y + 5.2}]
+        rect m2 [expr {$x + 25.1}] $pad_low [expr {$x + 25.9}] [expr {$y + 5.2}]
+        rect via1 [expr {$x + 25.35}] [expr {$pad_low + 0.2}] [expr {$x + 25.65}] [expr {$y + 5.0}]
+        rect via2 [expr {$x + 25.35}] [expr {$pad_low + 0.2}] [expr {$x + 25.65}] [expr {$y + 5.0}]
     }
+
+    # join the strip ends of the column to the ties and the vss rail
+    rect m1 [expr {$x - 26.5}] 0.3 [expr {$x - 24.95}] [expr {$rows_top - 0.02}]
+    rect via1 [expr {$x - 26.4}] 0.4 [expr {$x - 25.05}] 2.9
 }
 
-# join the tie strips at both edges and drop them onto the vss rail
-box values 0um 0um ${width}um 3um
-paint m2
-foreach x [list 0.1 [expr {$width - 0.45}]] {
-    box values ${x}um 0.5um [expr {$x + 0.35}]um [expr {$top_row - 5.43}]um
-    paint m1
-}
-box values 0.1um 0.5um [expr {$width - 0.1}]um [expr {$first_y - 5.48}]um
-paint m1
-box values 0.5um 0.6um [expr {$width - 0.5}]um [expr {$first_y - 5.88}]um
-paint via1
-
-# lay a tie strip under each row
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$first_y + $row * $pitch_y}]
-    box values 0.1um [expr {$y - 5.83}]um [expr {$width - 0.1}]um [expr {$y - 5.43}]um
-    paint psubdiff
-    box values 0.3um [expr {$y - 5.78}]um [expr {$width - 0.3}]um [expr {$y - 5.48}]um
-    paint psc
+# lay the substrate ties
+rect m2 0 0 $width 3
+foreach y $tie_y {
+    rect psubdiff 0.1 $y [expr {$width - 0.1}] [expr {$y + $tie}]
+    rect psc 0.3 [expr {$y + 0.05}] [expr {$width - 0.3}] [expr {$y + $tie - 0.05}]
 }
 
 # place RD and join its top terminal to the vdd rail
 set rd_x [expr {$width / 2 - 30}]
 box values ${rd_x}um ${rd_y}um ${rd_x}um ${rd_y}um
 getcell rppd_w60u_l0u5 child 0 0
-box values 0um ${rail_low}um ${width}um ${height}um
-paint m2
-box values [expr {$rd_x + 0.2}]um [expr {$rd_y + 0.68}]um [expr {$rd_x + 59.8}]um [expr {$rd_y + 0.88}]um
-paint via1
+rect m2 0 $rail_low $width $height
+rect via1 [expr {$rd_x + 0.2}] [expr {$rd_y + 0.68}] [expr {$rd_x + 59.8}] [expr {$rd_y + 0.88}]
 
 # run the m bus along the RD bottom terminal
-set bus_low [expr {$rd_y - 0.5}]
-set bus_high [expr {$rd_y - 0.04}]
-box values 0.5um ${bus_low}um [expr {$width - 0.5}]um ${bus_high}um
-paint m2
-box values [expr {$rd_x + 0.2}]um [expr {$rd_y - 0.38}]um [expr {$rd_x + 59.8}]um [expr {$rd_y - 0.18}]um
-paint via1
+rect m2 0.5 $bus_low [expr {$width - 0.5}] $bus_high
+rect via1 [expr {$rd_x + 0.2}] [expr {$rd_y - 0.38}] [expr {$rd_x + 59.8}] [expr {$rd_y - 0.18}]
 
-# strap the gate bars on Metal3, vdd on even fingers and m on odd ones
+# cover each column's gate vias on Metal3, vdd below and m above
+# The vdd plate of rows 0 and 1 rises to the rail over the body of the m
+# rows, beside the m plate, which rises from rows 2 to 4 to the m bus. The
+# riser is kept under 30 um wide, where Metal3 would need a slit (Slt.c.M3).
+set vdd_top [expr {[lindex $row_y 1] + $half}]
+set m_low [expr {[lindex $row_y 2] - $half}]
 for {set column 0} {$column < $columns} {incr column} {
-    set centre [expr {$first_x + $column * $pitch_x}]
-    for {set finger 0} {$finger < 10} {incr finger} {
-        set gate [expr {$centre - 24.21 + $finger * 5.38}]
-        if {$finger % 2 == 0} {
-            set net_rows {3 4}
-            set top $height
-        } else {
-            set net_rows {0 1 2}
-            set top $bus_high
-        }
-        set bottom [expr {$first_y + [lindex $net_rows 0] * $pitch_y + 4.9}]
-        box values [expr {$gate - 1}]um ${bottom}um [expr {$gate + 1}]um ${top}um
-        paint m3
-
-        # land on each gate bar of this net
-        foreach row $net_rows {
-            set bar [expr {$first_y + $row * $pitch_y + 5.025}]
-            box values [expr {$gate - 0.9}]um ${bar}um [expr {$gate + 0.9}]um [expr {$bar + 0.2}]um
-            paint via2
-        }
-
-        # land on the vdd rail or the m bus
-        if {$finger % 2 == 0} {
-            box values [expr {$gate - 0.9}]um [expr {$rail_low + 0.8}]um \
-                [expr {$gate + 0.9}]um [expr {$height - 0.2}]um
-        } else {
-            box values [expr {$gate - 0.9}]um [expr {$bus_low + 0.13}]um \
-                [expr {$gate + 0.9}]um [expr {$bus_low + 0.33}]um
-        }
-        paint via2
-    }
+    set x [expr {$first_x + $column * $pitch_x}]
+    rect m3 [expr {$x - 10}] 1.0 [expr {$x + 18}] $height
+    rect m3 [expr {$x + 18}] 1.0 [expr {$x + 26.5}] $vdd_top
+    rect via2 [expr {$x - 9.8}] [expr {$rail_low + 0.8}] [expr {$x + 17.8}] [expr {$height - 0.2}]
+    rect m3 [expr {$x + 19}] $m_low [expr {$x + 26.5}] $bus_high
+    rect via2 [expr {$x + 19.2}] [expr {$bus_low + 0.13}] [expr {$x + 26.3}] [expr {$bus_low + 0.33}]
 }
 
 # label the ports
