@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -530 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l4 lab=rt}
-T {MTR is 4 of the 54 fingers of a line switch and is always on. It carries the base current of
+T {MTR is 8u of the 108u of a line switch and is always on. It carries the base current of
 4 units where a switch carries 54, so the reference sees the same drop as the on line.} 160 -530 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -390 0 0 {name=RBR w=0.5e-6 l=1.69e-6 model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
@@ -75,22 +75,24 @@ C {devices/lab_pin.sym} 1380 -400 0 0 {name=l54 lab=dirb}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l56 lab=vss}
 T {line switches} 960 -330 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MSF model=sg13_lv_pmos spiceprefix=X w=108e-6 l=0.13e-6 ng=54 m=1
-as=21.12e-12 ad=20.52e-12 ps=133.12e-6 pd=128.52e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MSF model=sg13_lv_pmos spiceprefix=X w=108e-6 l=0.13e-6 ng=12 m=1
+as=23.22e-12 ad=20.52e-12 ps=131.16e-6 pd=112.56e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 -280 0 1 {name=l21 lab=iref}
 C {devices/lab_pin.sym} 980 -250 0 0 {name=l22 lab=dirbuf}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l24 lab=vbf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -130 0 0 {name=MSR model=sg13_lv_pmos spiceprefix=X w=108e-6 l=0.13e-6 ng=54 m=1
-as=21.12e-12 ad=20.52e-12 ps=133.12e-6 pd=128.52e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -130 0 0 {name=MSR model=sg13_lv_pmos spiceprefix=X w=108e-6 l=0.13e-6 ng=12 m=1
+as=23.22e-12 ad=20.52e-12 ps=131.16e-6 pd=112.56e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 -160 0 1 {name=l25 lab=iref}
 C {devices/lab_pin.sym} 980 -130 0 0 {name=l26 lab=dirb}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l28 lab=vbr}
-T {MSF and MSR pass the reference to the on line. At 108u/0.13u in 54 fingers of 2u they are
-35 ohm at typical and drop 1.3 mV (4.4 mV at slow_hot), which MTR copies into the reference.} 1160 -220 0 0 0.25 0.25 {}
+T {MSF and MSR pass the reference to the on line. At 108u/0.13u in 12 fingers of 9u they are
+35 ohm at typical and drop 1.3 mV (4.4 mV at slow_hot), which MTR copies into the reference.
+The wide fingers keep the extracted core to 12 PSP instances per switch. The gate is static,
+so the higher gate resistance does not matter.} 1160 -220 0 0 0.25 0.25 {}
 T {clamps} 1960 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2000 -500 0 0 {name=RCF w=4e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
@@ -119,21 +121,23 @@ a time constant of 7 ns at typical. This slows the old devices enough that the c
 collector lines by 0.13 V at most (fast_cold). MCF and MCR (20u/0.13u in 4 fingers, 32 ohm) stay small
 against the rppd.} 1960 -60 0 0 0.25 0.25 {}
 T {line decoupling} -40 -10 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=CDF[1:4] model=sg13_lv_nmos spiceprefix=X w=100e-6 l=5e-6 ng=10 m=1
-as=22e-12 ad=19e-12 ps=124.4e-6 pd=103.8e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=CDF[1:4] model=sg13_lv_nmos spiceprefix=X w=100e-6 l=5e-6 ng=2 m=1
+as=34e-12 ad=19e-12 ps=201.36e-6 pd=100.76e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l41g lab=vbf}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l41b lab=vss}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=CDR[1:4] model=sg13_lv_nmos spiceprefix=X w=100e-6 l=5e-6 ng=10 m=1
-as=22e-12 ad=19e-12 ps=124.4e-6 pd=103.8e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=CDR[1:4] model=sg13_lv_nmos spiceprefix=X w=100e-6 l=5e-6 ng=2 m=1
+as=34e-12 ad=19e-12 ps=201.36e-6 pd=100.76e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l43g lab=vbr}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l43b lab=vss}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l44 lab=vss}
-T {CDF and CDR are 4 thin-oxide NMOS capacitors on each line (100u/5u in 10 fingers, 6.2 pF each
+T {CDF and CDR are 4 thin-oxide NMOS capacitors on each line (100u/5u in 2 fingers of 50u, 6.2 pF each
 at 0.95 V, 24.8 pF in all), the charge of the former three 74u MiMs in a twelfth of the area. They are
 the RF ground of the base resistors. When a switch closes onto an empty line, iref charging them ramps
-the line over 8 to 13 ns. Fingers 5u long keep the channel's own RC corner near 1 GHz.} 340 70 0 0 0.25 0.25 {}
+the line over 8 to 13 ns. Fingers 5u long keep the channel's own RC corner near 1 GHz. Two fingers
+per capacitor keep the extracted core to 2 PSP instances each, and the gate and channel resistance
+of the wide fingers do not matter on a DC decoupling node.} 340 70 0 0 0.25 0.25 {}

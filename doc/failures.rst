@@ -131,3 +131,27 @@ Fix
    The deck sets ``option temp`` after every ``reset``. The run log then
    shows each analysis at -20 C or 85 C, and the change is 0.53 dB in both
    directions at tt (tempco bench, schematic).
+
+Extracted core eighteen times slower in transient
+-------------------------------------------------
+
+Seen
+   The switchover bench, 3 minutes a corner on the schematic netlists, had
+   not finished after 17 minutes on the first extracted core. A 10 ns cut of
+   the same deck took 11 s on the schematic and 101 s on the extraction at
+   tt, with the same 5015 time points and 15,100 iterations.
+
+Cause
+   Two things. The extraction couples many nets through small wiring
+   capacitors, which fills in the matrix, so the sparse solver's
+   factorisation took 45 s of the run. The extraction also writes every MOS
+   finger as its own PSP instance: the 54-finger line switches and the
+   10-finger capacitors of the bias and decap cells became 356 instances
+   in place of 35, which took most of the matrix load time.
+
+Fix
+   The sign-off options add ``klu``, which cut the 10 ns cut to 45 s with
+   the same figures (sparam bench at tt: identical S-parameters; the noise
+   deck keeps the sparse solver, because KLU breaks ``.noise``). The line
+   switches are now drawn in 12 fingers and every MOS capacitor in 2, which
+   leaves 236 MOS instances in the extracted core.

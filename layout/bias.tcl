@@ -10,7 +10,10 @@ snap internal
 set centre 54.9
 set width [expr {2 * $centre}]
 
-# rows, bottom to top: reference units, iref bus, PMOS, NMOS, line capacitors
+# rows, bottom to top: reference units and switches, iref bus, PMOS, NMOS,
+# line capacitors
+set height 67.13
+set rail_low [expr {$height - 3}]
 set unit_y 7.8
 set rb_low 3.45
 set rb_high 4.05
@@ -22,11 +25,11 @@ set tap_high 16.05
 set nmos_y 17.6
 set track_low 16.9
 set track_high 17.7
-set cap_y 24.93
-set cap_pitch_y 11.2
-set cap_rows 4
-set rail_low [expr {$cap_y + ($cap_rows - 1) * $cap_pitch_y + 5.6}]
-set height [expr {$rail_low + 3}]
+set tie_low 19.1
+set tie_high 19.5
+set cap_y 41.7
+set bar_low [expr {$cap_y - 25.27}]
+set bar_high [expr {$bar_low + 0.87}]
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -55,9 +58,9 @@ proc twin {cell orient x y} {
 # both are left out and the wells and ties are drawn here.
 box values 0 0 0 0
 set mos "guard 0 conn_gates 1 botc 0 viagate 0 doports 0"
-set cap [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 5 nf 10 \
+set cap [magic::gencell_makecell sg13g2::sg13_lv_nmos w 50 l 5 nf 2 \
     guard 0 conn_gates 1 botc 0 viasrc 0 viadrn 0 doports 0]
-set switch [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 54 {*}$mos viasrc 0 viadrn 100]
+set switch [magic::gencell_makecell sg13g2::sg13_lv_pmos w 9 l 0.13 nf 12 {*}$mos viasrc 0 viadrn 100]
 set feed [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 4 {*}$mos viasrc 0 viadrn 100]
 set inv_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 2 {*}$mos viasrc 100 viadrn 100]
 set inv_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 {*}$mos viasrc 0 viadrn 100]
@@ -67,7 +70,7 @@ load bias
 # draw the rails and the vss straps down both edges
 rect m2 0 0 $width 3
 rect m2 0 $rail_low $width $height
-both m1 0.1 0.4 0.45 [expr {$cap_y + ($cap_rows - 1) * $cap_pitch_y - 5.43}]
+both m1 0.1 0.4 0.45 [expr {$height - 0.08}]
 both via1 0.15 0.5 0.4 2.5
 
 # place the reference units QR, each with its ballast RER beside the emitter
@@ -109,25 +112,36 @@ rect via1 [expr {$centre - 0.15}] [expr {$rb_low + 0.1}] [expr {$centre + 0.15}]
 rect m1 [expr {$centre - 0.23}] [expr {$rbr_y + 1.82}] [expr {$centre + 0.23}] 12.65
 
 # run the iref bus and feed it from its pin
-rect m2 4.0 $iref_low [expr {$width - 4.0}] $iref_high
+rect m2 [expr {$centre - 17.4}] $iref_low [expr {$centre + 17.4}] $iref_high
 rect m3 [expr {$centre - 11.5}] 0 [expr {$centre - 8.5}] 3
 rect m3 [expr {$centre - 10.3}] 3 [expr {$centre - 9.7}] $iref_high
 rect via2 [expr {$centre - 10.2}] [expr {$iref_low + 0.1}] [expr {$centre - 9.8}] [expr {$iref_high - 0.1}]
 
-# place the line switches MSF and MSR, sources to iref and drains to Metal3
+# place the line switches MSF and MSR, drains up to the gate strap and
+# sources down to iref
 set switch_x 18.5
-twin $switch 0 $switch_x $pmos_y
-for {set strip 0} {$strip <= 54} {incr strip} {
-    set x [expr {$switch_x - 13.77 + $strip * 0.51}]
+set switch_y [expr {$pmos_y + 1.045 - 4.545}]
+twin $switch 0 $switch_x $switch_y
+set strap_low 4.4
+set strap_high 4.9
+for {set strip 0} {$strip <= 12} {incr strip} {
+    set x [expr {$switch_x - 3.06 + $strip * 0.51}]
     if {$strip % 2} {
-        both m1 [expr {$x - 0.13}] 11.95 [expr {$x + 0.13}] [expr {$pmos_y - 0.9}]
+        both m1 [expr {$x - 0.13}] $strap_low [expr {$x + 0.13}] [expr {$switch_y - 4.3}]
     } else {
-        both via2 [expr {$x - 0.1}] [expr {$pmos_y - 0.7}] [expr {$x + 0.1}] [expr {$pmos_y + 0.5}]
+        both m2 [expr {$x - 0.1}] [expr {$switch_y + 4.2}] [expr {$x + 0.1}] $bar_high
     }
 }
-both m1 [expr {$switch_x - 13.4}] 11.95 [expr {$switch_x + 13.4}] 12.65
-both via1 [expr {$switch_x - 13.3}] 12.05 [expr {$switch_x + 13.3}] 12.55
-both m3 [expr {$switch_x - 13.97}] [expr {$pmos_y - 0.8}] [expr {$switch_x + 13.97}] [expr {$pmos_y + 0.6}]
+both m1 [expr {$switch_x - 2.68}] $strap_low [expr {$switch_x + 2.68}] $strap_high
+both m2 [expr {$switch_x - 2.68}] $strap_low [expr {$switch_x + 2.68}] $strap_high
+both via1 [expr {$switch_x - 2.5}] [expr {$strap_low + 0.1}] [expr {$switch_x + 2.5}] [expr {$strap_high - 0.1}]
+both via2 [expr {$switch_x - 2.5}] [expr {$strap_low + 0.1}] [expr {$switch_x + 2.5}] [expr {$strap_high - 0.1}]
+
+# join the iref straps to the bus beside the reference units
+set riser_x [expr {$centre - 16.9}]
+both m3 [expr {$switch_x - 2.7}] [expr {$strap_low - 0.1}] [expr {$riser_x + 0.3}] [expr {$strap_high + 0.2}]
+both m3 [expr {$riser_x - 0.3}] [expr {$strap_low - 0.1}] [expr {$riser_x + 0.3}] $iref_high
+both via2 [expr {$riser_x - 0.2}] [expr {$iref_low + 0.1}] [expr {$riser_x + 0.2}] [expr {$iref_high - 0.1}]
 
 # place MTR on the centre line, drains to iref, sources to rt and gate to vss
 put $feed 0 $centre $pmos_y
@@ -141,8 +155,8 @@ rect m1 [expr {$centre - 0.64}] 12.25 [expr {$centre + 0.64}] 12.65
 both m1 [expr {$centre + 0.9}] [expr {$pmos_y + 1.045}] [expr {$centre + 2.05}] [expr {$pmos_y + 1.205}]
 both m1 [expr {$centre + 1.65}] [expr {$pmos_y + 0.9}] [expr {$centre + 2.05}] [expr {$pmos_y + 1.35}]
 both via1 [expr {$centre + 1.75}] [expr {$pmos_y + 1.0}] [expr {$centre + 1.95}] [expr {$pmos_y + 1.25}]
-both m2 [expr {$centre + 1.65}] [expr {$pmos_y + 0.9}] [expr {$centre + 2.05}] [expr {$cap_y - 5.48}]
-both via1 [expr {$centre + 1.75}] [expr {$cap_y - 5.73}] [expr {$centre + 1.95}] [expr {$cap_y - 5.53}]
+both m2 [expr {$centre + 1.65}] [expr {$pmos_y + 0.9}] [expr {$centre + 2.05}] [expr {$tie_high - 0.05}]
+both via1 [expr {$centre + 1.75}] [expr {$tie_low + 0.1}] [expr {$centre + 1.95}] [expr {$tie_high - 0.1}]
 
 # stack each inverter's NMOS over its PMOS, MIP2 and MIN2 left, MIP and MIN right
 set inverter_x [expr {$centre - 6}]
@@ -153,7 +167,7 @@ foreach x {-0.51 0.51} {
     both m2 [expr {$inverter_x + $x - 0.1}] [expr {$pmos_y + 0.8}] [expr {$inverter_x + $x + 0.1}] $tap_high
     both via1 [expr {$inverter_x + $x - 0.1}] [expr {$tap_low + 0.1}] [expr {$inverter_x + $x + 0.1}] [expr {$tap_high - 0.1}]
 }
-both m1 [expr {$inverter_x - 0.64}] [expr {$nmos_y + 0.9}] [expr {$inverter_x - 0.38}] [expr {$cap_y - 5.6}]
+both m1 [expr {$inverter_x - 0.64}] [expr {$nmos_y + 0.9}] [expr {$inverter_x - 0.38}] [expr {$tie_low + 0.23}]
 
 # join each inverter's gates on Metal2
 both m1 [expr {$inverter_x + 0.4}] [expr {$pmos_y + 1.045}] [expr {$inverter_x + 1.5}] [expr {$pmos_y + 1.205}]
@@ -196,7 +210,7 @@ both m2 [expr {$rc_x + 3.0}] [expr {$rc_y - 0.5}] [expr {$clamp_x - 0.92}] [expr
 both via1 [expr {$rc_x + 3.1}] [expr {$rc_y - 0.38}] [expr {$rc_x + 3.8}] [expr {$rc_y - 0.18}]
 
 # take dirbuf and dirb down to the switch and clamp gates
-both m1 [expr {$switch_x + 13.6}] [expr {$pmos_y + 1.045}] [expr {$turn + 0.3}] [expr {$pmos_y + 1.205}]
+both m1 [expr {$switch_x + 3.0}] [expr {$pmos_y + 1.045}] [expr {$turn + 0.3}] [expr {$pmos_y + 1.205}]
 both m1 [expr {$clamp_x + 0.9}] [expr {$clamp_y + 2.545}] [expr {$turn + 0.3}] [expr {$clamp_y + 2.705}]
 foreach y [list [expr {$pmos_y + 1.125}] [expr {$clamp_y + 2.625}]] {
     both m1 [expr {$turn - 0.3}] [expr {$y - 0.225}] [expr {$turn + 0.3}] [expr {$y + 0.225}]
@@ -216,44 +230,36 @@ both via2 1.1 [expr {$tap_low + 0.1}] 1.9 [expr {$tap_high - 0.1}]
 both m3 0.6 [expr {$tap_low - 0.1}] 2.2 $height
 both via2 0.8 [expr {$rail_low + 0.2}] 2.0 [expr {$height - 0.2}]
 
-# place the line capacitors CDF and CDR, each row on its own tie strip
-for {set row 0} {$row < $cap_rows} {incr row} {
-    set y [expr {$cap_y + $row * $cap_pitch_y}]
-    twin $cap 0 27.7 $y
-    for {set finger 0} {$finger <= 10} {incr finger} {
-        set strip [expr {27.7 - 26.9 + $finger * 5.38}]
-        both m1 [expr {$strip - 0.13}] [expr {$y - 5.6}] [expr {$strip + 0.13}] [expr {$y - 4.9}]
-    }
-    rect psubdiff 0.1 [expr {$y - 5.83}] [expr {$width - 0.1}] [expr {$y - 5.43}]
-    rect psc 0.3 [expr {$y - 5.78}] [expr {$width - 0.3}] [expr {$y - 5.48}]
+# place the line capacitors CDF and CDR upright, gate bars at the bottom
+set cap_x [list 6.63 18.21 29.79 41.37]
+foreach x $cap_x {
+    twin $cap 180 $x $cap_y
 }
 
-# strap the gate bars to the switch drains and the RCF top terminal
-set top_bar [expr {$cap_y + ($cap_rows - 1) * $cap_pitch_y + 5.025}]
-foreach finger {1 3 5 7 9} {
-    set x [expr {27.7 - 24.21 + $finger * 5.38}]
-    set bottom [expr {$cap_y + 4.9}]
-    if {$finger <= 5} {
-        set bottom [expr {$pmos_y - 0.8}]
-    }
-    if {$finger == 5} {
-        set bottom [expr {$rc_y + 3.5}]
-    }
-    both m3 [expr {$x - 1}] $bottom [expr {$x + 1}] [expr {$top_bar + 0.3}]
-    for {set row 0} {$row < $cap_rows} {incr row} {
-        set bar [expr {$cap_y + $row * $cap_pitch_y + 5.025}]
-        both via2 [expr {$x - 0.9}] $bar [expr {$x + 0.9}] [expr {$bar + 0.2}]
-    }
-}
-set x [expr {27.7 - 24.21 + 5 * 5.38}]
+# tie the capacitor sources and drains to vss along the top and side edges
+# The side ties keep the outer capacitors within the 20 um latch-up distance
+# of a substrate tie.
+rect m1 0.1 [expr {$height - 0.58}] [expr {$width - 0.1}] [expr {$height - 0.08}]
+both psubdiff 0.1 [expr {$cap_y - 24.9}] 0.5 [expr {$height - 0.23}]
+both psc 0.15 [expr {$cap_y - 24.85}] 0.45 [expr {$height - 0.28}]
+
+# tie strip between the capacitors for the inverter NMOS and the MTR gate
+rect psubdiff [expr {$centre - 7.5}] $tie_low [expr {$centre + 7.5}] $tie_high
+rect psc [expr {$centre - 7.3}] [expr {$tie_low + 0.05}] [expr {$centre + 7.3}] [expr {$tie_high - 0.05}]
+both m1 [expr {[lindex $cap_x end] + 5.25}] [expr {$tie_low + 0.05}] [expr {$centre - 7.2}] [expr {$tie_high - 0.05}]
+rect m1 [expr {$centre - 1.0}] [expr {$tie_low + 0.05}] [expr {$centre + 1.0}] [expr {$height - 0.08}]
+
+# join the gate bars into vbf and vbr and bring in the RCF top terminal
+both m2 [expr {[lindex $cap_x 0] - 5.38}] $bar_low [expr {[lindex $cap_x end] + 5.38}] $bar_high
+set x [expr {$rc_x + 2.49}]
 both m2 [expr {$x - 0.9}] [expr {$rc_y + 3.53}] [expr {$x + 0.9}] [expr {$rc_y + 4.03}]
 both via1 [expr {$x - 0.8}] [expr {$rc_y + 3.68}] [expr {$x + 0.8}] [expr {$rc_y + 3.88}]
-both via2 [expr {$x - 0.8}] [expr {$rc_y + 3.68}] [expr {$x + 0.8}] [expr {$rc_y + 3.88}]
+both m2 [expr {$x - 0.3}] [expr {$rc_y + 3.53}] [expr {$x + 0.3}] $bar_high
 
-# drop the vbf and vbr pins onto the top gate bars
-both m3 [expr {$centre - 21.5}] [expr {$height - 3}] [expr {$centre - 18.5}] $height
-both m3 [expr {$centre - 20.9}] [expr {$top_bar - 0.2}] [expr {$centre - 19.1}] [expr {$height - 3}]
-both via2 [expr {$centre - 20.8}] $top_bar [expr {$centre - 19.2}] [expr {$top_bar + 0.2}]
+# drop the vbf and vbr pins onto the gate straps, clear of the dirbuf turn
+both m3 [expr {$centre - 21.5}] $rail_low [expr {$centre - 18.5}] $height
+both m3 [expr {$centre - 21.4}] $bar_low [expr {$centre - 20.1}] $rail_low
+both via2 [expr {$centre - 21.3}] [expr {$bar_low + 0.12}] [expr {$centre - 20.2}] [expr {$bar_high - 0.12}]
 
 # label the ports
 set pins [list \
