@@ -21,6 +21,10 @@ Rsa srca rfa 50
 Bsb srcb 0 v = {drive_b}*v(envelope)*sin(2*pi*10g*time)
 Rsb srcb rfb 50
 
+* Solve with KLU: the extracted core's wiring capacitors fill in the matrix,
+* and the sparse solver takes several times as long on this transient.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,6 +11,10 @@ Rsa srca rfa 50
 Vsb srcb 0 dc 0 sin(0 {amplitude_b} 10g)
 Rsb srcb rfb 50
 
+* Solve with KLU: the extracted core's wiring capacitors fill in the matrix,
+* and the sparse solver takes several times as long on this transient.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -150,8 +150,15 @@ Cause
    in place of 35, which took most of the matrix load time.
 
 Fix
-   The sign-off options add ``klu``, which cut the 10 ns cut to 45 s with
-   the same figures (sparam bench at tt: identical S-parameters; the noise
-   deck keeps the sparse solver, because KLU breaks ``.noise``). The line
-   switches are now drawn in 12 fingers and every MOS capacitor in 2, which
-   leaves 236 MOS instances in the extracted core.
+   The long transient decks (compress, switchover, function) select
+   ``klu``, which cut the 10 ns cut to 45 s. It gave the same figures where
+   it was tried on a short deck (sparam bench at tt: identical
+   S-parameters). The line switches are now drawn in 12 fingers and every
+   MOS capacitor in 2, which leaves 88 MOS instances in the extracted core.
+   The whole sign-off run of the amplifier then took 10.5 minutes on eight
+   cores.
+
+   KLU was first set for every bench, and the match bench then lost the
+   operating point of 2 of its 120 mismatch samples at slow_hot (samples 12
+   and 27, a self-heating NaN again). The same sample 12 converged with the
+   sparse solver, so the short decks keep it, as the noise deck must.
