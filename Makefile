@@ -61,7 +61,7 @@ sim: setup netlist layout
 
 # Run the main benches at every corner without mismatch on the schematic
 # and on the extracted netlists, and tabulate both for the documents
-COMPARE_BENCHES := sparam match compress supply tempco noise switchover
+COMPARE_BENCHES := sparam compress supply tempco noise switchover
 compare: setup netlist layout
 	@for netlist in schematic extracted; do for bench in $(COMPARE_BENCHES); do \
 	  echo "$$netlist $$bench"; done; done | xargs -P 2 -L 1 sh -c \

@@ -4,9 +4,10 @@ CAUDA datasheet
 CAUDA amplifies 7 to 13 GHz in either direction between its ports rfa and
 rfb, with the direction chosen by the static pin DIR. This page gives its
 simulated performance and the design values behind it. Every figure names
-the bench, the corner and the netlist that produced it. All of them come from
-the schematic netlists (leaf cells from xschem with estimated wire loads,
-the hand-written core), because no part is drawn yet.
+the bench, the corner and the netlist that produced it. Unless a figure says
+otherwise, it comes from the core extracted from its drawn layout (wiring
+capacitance, no wiring resistance), with the lumped line inductors and
+chokes outside it.
 
 Operation
 ---------
@@ -36,14 +37,41 @@ passes its reference voltage to one bias line and clamps the other to ground.
 The forward and reverse paths use different devices in the same roles, so
 the two directions differ only by mismatch.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Range
+   * - rfa, rfb
+     - RF, 50 ohm, DC-blocked on chip
+     - 7 to 13 GHz
+   * - dir
+     - CMOS input, static, buffered in the bias cell
+     - 0 forward, 1 reverse, up to 0.3 V inside either rail
+   * - iref
+     - reference current into the pin, proportional to absolute temperature
+     - 2.0 mA at 27 C (1.69 mA at -20 C, 2.38 mA at 85 C)
+   * - vdd
+     - supply
+     - 1.14 to 1.26 V
+   * - vss
+     - ground
+     -
+
+The iref pin expects the current of a constant-gm bias generator, which
+rises with absolute temperature. Each unit's gm then holds over temperature,
+and S21 at 10 GHz changes by at most 0.65 dB from -20 to 85 C (tempco bench,
+slow_cold, extracted). The benches draw it from a PMOS mirror on VDD.
+
 Performance over corners
 ------------------------
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.14 V, -20 C),
 slow_hot (ss, wcs, 1.14 V, 85 C) and fast_cold (ff, bcs, 1.26 V, -20 C). The
-figures below are from ``signoff run signoff/cauda.toml`` on the schematic
-netlists. Rows with mismatch give the worst of 30 samples at each corner.
-Forward and reverse figures are equal at nominal, so one column serves both.
+figures below are from ``signoff run signoff/cauda.toml`` on the extracted
+core. Rows with mismatch give the worst of 30 samples at each corner. Where
+the two directions differ, the table gives the worse one.
 
 .. list-table::
    :header-rows: 1
@@ -56,68 +84,80 @@ Forward and reverse figures are equal at nominal, so one column serves both.
      - Limit
    * - S21 at 10 GHz
      - sparam
-     - 19.6 dB
-     - 15.6 dB
+     - 16.8 dB
+     - 14.2 dB
      - slow_hot
      - at least 9 dB
    * - Transient gain at 10 GHz, -40 dBm
      - function
-     - 19.6 dB
-     - 15.6 dB
+     - 16.7 dB
+     - 14.2 dB
      - slow_hot
      - at least 9 dB
    * - Gain ripple, 7 to 13 GHz
      - sparam
-     - 0.40 dB
-     - 0.95 dB
-     - slow_hot
+     - 0.47 dB
+     - 0.77 dB
+     - slow_cold
      - at most 3 dB
    * - Highest S11, 8 to 12 GHz
      - sparam
-     - -15.9 dB
-     - -14.5 dB
-     - slow_cold
+     - -15.1 dB
+     - -14.0 dB
+     - slow_hot
      - at most -7 dB
    * - Highest S22, 8 to 12 GHz
      - sparam
-     - -18.4 dB
-     - -17.1 dB
-     - slow_cold
+     - -17.4 dB
+     - -16.1 dB
+     - slow_hot
      - at most -7 dB
    * - S12 at 10 GHz
      - sparam
-     - -72.1 dB
-     - -68.7 dB
+     - -74.4 dB
+     - -70.3 dB
      - slow_hot
      - at most -30 dB
    * - Lowest Rollett K, 0.1 to 40 GHz
      - sparam
-     - 3.46
-     - 2.59
+     - 3.30
+     - 2.68
      - slow_cold
      - above 1
-   * - Forward less reverse S21, magnitude
+   * - Forward less reverse S21, magnitude, 30 samples
      - match
-     - 0.31 dB
-     - 0.39 dB
-     - fast_cold
+     - MG_TT
+     - MG_W
+     - MG_C
      - at most 1.0 dB
-   * - Forward less reverse S21, phase
+   * - Forward less reverse S21, phase, 30 samples
      - match
-     - 0.91 deg
-     - 0.92 deg
-     - slow_cold
+     - MP_TT
+     - MP_W
+     - MP_C
      - at most 10 deg
+   * - The same with DIR 0.3 V inside its rail, magnitude
+     - match
+     - MGD_TT
+     - MGD_W
+     - MGD_C
+     - at most 1.0 dB
+   * - S21 change from -20 to 85 C
+     - tempco
+     - 0.45 dB
+     - 0.65 dB
+     - slow_cold
+     - at most 1.5 dB
    * - Output 1 dB compression at 10 GHz
      - compress
-     - -1.4 dBm
-     - -2.8 dBm
-     - slow_hot
+     - -2.0 dBm
+     - -4.5 dBm
+     - slow_cold
      - at least -15 dBm
    * - Highest collector voltage up to the 1 dB drive
      - compress
-     - 1.44 V
-     - 1.52 V
+     - 1.41 V
+     - 1.45 V
      - fast_cold
      - below 1.6 V
    * - Supply current, iref included
@@ -126,36 +166,53 @@ Forward and reverse figures are equal at nominal, so one column serves both.
      -
      - tt only
      - at most 64 mA
-   * - Noise figure at 10 GHz (stretch)
+   * - Noise figure at 10 GHz, 290 K source (stretch)
      - noise
-     - 6.1 dB
-     - 6.6 dB
+     - 6.50 dB
+     - 7.55 dB
      - slow_hot
      - at most 6 dB
    * - Settling after a DIR change (stretch)
      - switchover
+     - 16.5 ns
      - 18.5 ns
-     - 23.5 ns
-     - slow_hot
+     - slow_cold
      - at most 100 ns
    * - Highest collector voltage across both DIR edges
      - switchover
-     - 1.34 V
-     - 1.46 V
+     - 1.32 V
+     - 1.40 V
      - fast_cold
      - at most 1.6 V
 
-The noise figure misses its stretch row at every corner but fast_cold. The
-largest added noise comes from the inward devices, their base resistors, the
-termination of the outer line and the boost base resistors (noise bench,
-post.log, five largest groups).
+The noise figure misses its stretch row at every corner but fast_cold. At
+slow_hot the largest added noise comes from the boost base resistor RBF,
+the inward base resistors RBI of both stage A cells and the termination of
+outer line A (noise bench, post.log, five largest devices).
 
 .. image:: sparam_tt.png
 
 .. image:: compress_tt.png
 
 Both plots are written by ``make sim`` (``meas/plot.py``) from the sparam
-and compress benches at tt on the schematic netlists.
+and compress benches at tt on the extracted core.
+
+Schematic and extracted core
+----------------------------
+
+Drawing the core costs about 4 dB of gain, through the wiring capacitance
+on the taps, the base nodes and the bias lines. The table below gives the
+main figures at tt and at their worst corner, without mismatch, on both
+netlists. The schematic netlist is the hand-written core over the leaf
+schematics, which no longer carry estimated wire loads. The extracted one
+is the core extracted from its layout. Both come from ``make compare``,
+which runs ``signoff sim signoff/cauda.toml BENCH --samples 0`` with and
+without ``--schematic``. Without mismatch the forward and reverse S21 at
+10 GHz of the extracted core differ by 0.056 to 0.085 dB over the four
+corners (row ``core_drawn_match`` of the core's own configuration), which is
+the asymmetry of the drawn layout alone.
+
+.. include:: layout_figures.inc
 
 Devices
 -------
@@ -174,25 +231,25 @@ reference.
      - Current
      - Coupling
      - Base resistor
-     - Gm at 10 GHz (tt)
+     - Gm at 10 GHz (tt, extracted)
    * - inward
      - 12
      - 6 mA
      - 250 fF
      - 333 ohm
-     - 68.8 mS (bdcell bench)
+     - 66.7 mS (bdcell bench)
    * - outward
      - 7
      - 3.5 mA
      - 80 fF
      - 571 ohm
-     - 32.9 mS (bdcell bench)
+     - 32.1 mS (bdcell bench)
    * - boost, each way
      - 16
      - 8 mA
      - 100 fF
      - 250 ohm
-     - 58.3 mS (boost bench)
+     - 52.5 mS (boost bench)
    * - reference
      - 4
      - 2 mA
@@ -200,9 +257,9 @@ reference.
      - 1 kohm
      -
 
-The small base resistors put a high-pass at 1.5 to 2 GHz in front of every
-device. It keeps the low-frequency loop through the supply below unity, at
-the cost of about 0.5 dB of noise figure.
+The small base resistors put a high-pass in front of every device. It keeps
+the low-frequency loop through the supply below unity, at the cost of noise
+figure.
 
 Lines and passives
 ------------------
@@ -219,19 +276,19 @@ Lines and passives
    * - tap padding, each line at each cell
      - 100 fF
    * - termination
-     - 50 ohm rppd in series with 2 x 4.9 pF
+     - 50 ohm rppd (8 um wide) in series with 2 x 4.9 pF
    * - DC block at each port
      - 1.8 pF
    * - supply decoupling
-     - 37 pF, beside 59 pF in series with 3.3 ohm
+     - 38 pF of thin-oxide NMOS capacitors, beside 57 pF in series with
+       3.3 ohm
 
 The inductor model has a series resistance of 0.3 ohm per nH and a parallel
 resistance set for a Q of exactly 10 at 10 GHz (ind bench: Q of 13.6, 10.0
 and 7.8 at 7, 10 and 13 GHz). The damped branch of the decoupling holds the
 resonance of the 1 nH bond wire with the on-chip capacitance: the supply
-node peaks at 9.3 ohm near 0.54 GHz, against 492 ohm near 1.31 GHz with
-15 pF of plain decoupling (AC run of the decoupling and bond wire alone, made
-in the review of the changed plan).
+node peaks at 9.8 to 10.0 ohm near 0.54 GHz over the four corners (decap
+bench on the drawn decap, row ``decap_drawn_peak``).
 
 Bias
 ----
@@ -239,48 +296,76 @@ Bias
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bias bench)
+   * - Figure (bias bench, extracted leaves)
      - tt
      - slow_cold
      - slow_hot
      - fast_cold
+   * - iref (mA)
+     - 2.01
+     - 1.63
+     - 2.36
+     - 1.72
    * - unit current (mA)
-     - 0.504
-     - 0.475
-     - 0.479
-     - 0.524
+     - 0.503
+     - 0.403
+     - 0.569
+     - 0.439
    * - mirror error (%)
-     - +0.2
+     - +0.1
      - -1.0
-     - -3.3
-     - +2.4
+     - -3.6
+     - +2.3
    * - on line (V)
      - 0.869
-     - 0.917
-     - 0.834
-     - 0.896
+     - 0.906
+     - 0.849
+     - 0.887
    * - iref headroom to VDD (V)
      - 0.33
-     - 0.22
-     - 0.30
-     - 0.36
+     - 0.23
+     - 0.28
+     - 0.37
    * - line rise, 10 to 90% (ns)
-     - 9.7
-     - 11.5
-     - 12.6
-     - 8.3
+     - 8.2
+     - 9.4
+     - 8.5
+     - 9.5
    * - line fall, 90 to 10% (ns)
-     - 15.7
-     - 18.7
-     - 19.3
-     - 12.7
+     - 11.1
+     - 10.4
+     - 12.2
+     - 10.4
    * - collector rise at a DIR change (V)
+     - 0.113
+     - 0.094
      - 0.112
-     - 0.102
-     - 0.088
-     - 0.133
+     - 0.108
 
-The PMOS line switches are 108/0.13 um. An always-on PMOS of 4 of their 54
-fingers sits in the reference's own base path, so the reference sees the
-same switch drop as the gain devices. The NMOS clamps pull the off line to
-ground through 244 ohm, and each line has 24.6 pF of decoupling.
+Two inverters buffer DIR, so the four switch and clamp gates swing rail to
+rail from one threshold. The PMOS line switches are 108/0.13 um in 12
+fingers. An always-on PMOS of 8 um sits in the reference's own base path, so
+the reference sees the same switch drop as the gain devices. The NMOS clamps
+pull the off line to ground through 244 ohm, and each line has 24.8 pF of
+thin-oxide NMOS decoupling.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The core is one Magic cell of 422 by 242 um (102,000 um2), drawn by
+``layout/core.tcl`` from the leaf layouts and mirror-symmetric about the
+boost. Its lower band holds the bias cell on the axis and the inner-line
+terminations, the middle band the DC blocks, the four distributed cells and
+the boost, and the upper band the decap on the axis and the outer-line
+terminations. The bias lines run on Metal4 strips through the middle band,
+and the boost crosses them over so that each line is the mirror image of the
+other. Every inductor node is a TopMetal2 pin: the outer-line taps (oa0 to
+oa3, ob3 to ob0) on the top edge and the inner-line taps with x and y on the
+bottom edge. rfa and rfb are Metal3 pins on the side edges, iref and dir on
+the bottom edge beside the axis, vdd on the top edge at the axis.
+
+Every leaf and the core pass the kit's DRC and the LVS of signoff in their own
+configurations (``signoff/LEAF.toml`` and ``signoff/core.toml``). The
+picture is written by ``make picture``.

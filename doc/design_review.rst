@@ -210,7 +210,9 @@ made before any leaf was drawn.
      - Two inverters in the bias cell drive all four switch and clamp gates
        with complementary rail-to-rail levels from one threshold. With DIR
        0.3 V inside its rail the difference is below 0.001 dB at tt,
-       slow_hot and fast_cold (match bench, schematic, no mismatch).
+       slow_hot and fast_cold (match bench, schematic, no mismatch), and
+       at most 0.30 dB and 1.3 degrees over 30 samples at every corner on
+       the extracted core (sign-off run of the amplifier).
      - Rows ``match_gain_dir_levels``, ``match_phase_dir_levels`` (30
        samples at every corner) and ``mirror_error_dir_levels``, which rerun
        the match and supply benches with ``dir_margin = 0.3``.
@@ -221,7 +223,9 @@ made before any leaf was drawn.
      - The iref pin takes a current proportional to absolute temperature,
        2.0 mA at 27 C, and every bench draws it so. The change of S21 from
        -20 to 85 C is 0.53 dB at tt, 0.73 dB at slow_hot and 0.29 dB at
-       fast_cold (tempco bench, schematic).
+       fast_cold (tempco bench, schematic with wire loads), and at most
+       0.65 dB (slow_cold) on the extracted core (sign-off run of the
+       amplifier).
      - Row ``s21_tempco`` (at most 1.5 dB) at every corner, with the supply,
        headroom, mirror-error and collector-peak rows rerun on the new
        reference.
@@ -231,9 +235,11 @@ made before any leaf was drawn.
      - The supply decap and the bias-line decoupling are thin-oxide NMOS
        capacitors of the same charge (15 and 8 devices of 100/5 um), about
        a twelfth of the MIM area. The terminations and DC blocks stay MIM,
-       since they carry the RF signal.
-     - An area goal of 150,000 um2 on the drawn core, and the sparam,
-       switchover and bias rows on the extracted core.
+       since they carry the RF signal. The drawn core is 422 by 242 um,
+       102,000 um2 (core configuration).
+     - The goal on ``core.area_um2`` (at most 150,000 um2) in the core's
+       configuration, and the sparam, switchover and bias rows on the
+       extracted core.
    * - D4
      - The noise figure was referred to the run's temperature, not to a
        290 K source.

@@ -7,7 +7,7 @@ from .table import rows_of
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 ROWS = ("s21_fwd", "s21_rev", "flat_fwd", "s11_fwd", "s22_fwd", "s12_fwd", "k_fwd", "k_rev",
-        "match_gain", "match_phase", "p1db_fwd", "p1db_rev", "vc_peak", "idd", "s21_tempco",
+        "p1db_fwd", "p1db_rev", "vc_peak", "idd", "s21_tempco",
         "nf_fwd", "switch_vc_peak")
 HEADER = """.. Written by make compare (python3 -m meas.compare) from the runs named
    below; edit the generator, not this file.
@@ -34,11 +34,12 @@ def worst(row, numbers):
 
 def cell(row, by_corner):
     """Typical value and the worst corner, as 'tt / worst (corner)'."""
-    missing = [corner for corner in CORNERS if corner not in by_corner]
+    corners = row.get("corners", CORNERS)
+    missing = [corner for corner in corners if corner not in by_corner]
     if missing:
         raise SystemExit(f"compare: row {row['name']} has no value at {', '.join(missing)}")
-    each = {corner: worst(row, by_corner[corner]) for corner in CORNERS}
-    corner = max(CORNERS, key=each.get) if "max" in row else min(CORNERS, key=each.get)
+    each = {corner: worst(row, by_corner[corner]) for corner in corners}
+    corner = max(corners, key=each.get) if "max" in row else min(corners, key=each.get)
     return f"{each['tt']:.3g} / {each[corner]:.3g} ({corner})"
 
 

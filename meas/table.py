@@ -9,6 +9,21 @@ START = "<!-- results: written by make sim from the runs of signoff sim -->"
 END = "<!-- end of results -->"
 
 
+# signoff names the netlists of a configured run "configured": every listed
+# cell with a layout is extracted. The ind bench simulates only the inductor
+# model, which is no cell.
+NETLISTS = {"configured": "extracted", "layout": "extracted", "schematic": "schematic"}
+MODEL_ONLY = {"ind"}
+
+
+def netlist_of(bench, name):
+    if bench in MODEL_ONLY:
+        return "model only"
+    if name not in NETLISTS:
+        raise SystemExit(f"table: unknown netlist {name!r} in the {bench} runs")
+    return NETLISTS[name]
+
+
 def rows_of(config):
     """Spec rows by name, from a configuration and the files that it includes."""
     rows, todo = {}, [Path(config)]
@@ -44,7 +59,7 @@ def table(config, runs):
             samples = f" (worst of {len(records)} samples)" if len(records) > 1 else ""
             samples = f" ({records[0]['where'].split(', ', 1)[1]})" if ", " in records[0]["where"] else samples
             lines.append(f"| {name} | {bench} | {figure} | {value:.4g}{samples} | {limit_of(row)} "
-                         f"| {records[0]['unit'] or row.get('unit', '')} | {records[0]['netlist']} |")
+                         f"| {records[0]['unit'] or row.get('unit', '')} | {netlist_of(bench, records[0]['netlist'])} |")
     if len(lines) == 2:
         raise SystemExit(f"table: no typical values under {runs}: run make sim first")
     print(f"table: {len(lines) - 2} typical figures", file=sys.stderr)

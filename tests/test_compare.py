@@ -44,3 +44,12 @@ def test_missing_runs_fail(tmp_path):
     write_runs(tmp_path, "schematic", corners("gain", [19.5, 16.0, 15.4, 22.0]))
     with pytest.raises(SystemExit, match="no runs extracted"):
         compare.table(config(tmp_path), tmp_path, ("gain",))
+
+
+def test_row_of_fewer_corners(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[spec]]\nname = "idd"\nfigure = "supply.idd_ma"\nmax = 64\nunit = "mA"\ncorners = ["tt"]\n')
+    write_runs(tmp_path, "schematic", ["idd,tt,29.2,mA,schematic"])
+    write_runs(tmp_path, "extracted", ["idd,tt,29.4,mA,configured"])
+    text = compare.table(path, tmp_path, ("idd",))
+    assert "     - 29.2 / 29.2 (tt)" in text and "     - 29.4 / 29.4 (tt)" in text

@@ -32,3 +32,31 @@ def test_table_fails_without_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["table", str(tmp_path / "config.toml"), str(tmp_path), str(tmp_path / "README.md")])
     with pytest.raises(SystemExit, match="no typical values"):
         table.main()
+
+
+def test_table_names_the_extracted_netlist(tmp_path, monkeypatch):
+    (tmp_path / "config.toml").write_text('[[spec]]\nname = "gain"\nfigure = "sparam.s21_db"\nmin = 9\n'
+                                          '[[spec]]\nname = "q"\nfigure = "ind.q_10g"\nmin = 9.99\n')
+    for bench, line in (("sparam", "gain,tt,16.8,dB,configured"), ("ind", "q,tt,10,,configured")):
+        folder = tmp_path / "runs" / f"cauda.sim.{bench}" / "spec"
+        folder.mkdir(parents=True)
+        (folder / "values.csv").write_text(f"row,where,value,unit,netlist\n{line}\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{table.START}\n{table.END}\n")
+    monkeypatch.setattr(sys, "argv", ["table", str(tmp_path / "config.toml"), str(tmp_path / "runs"), str(readme)])
+    table.main()
+    text = readme.read_text()
+    assert "| gain | sparam | s21_db | 16.8 | at least 9 | dB | extracted |" in text
+    assert "| q | ind | q_10g | 10 | at least 9.99 |  | model only |" in text
+
+
+def test_table_refuses_unknown_netlist(tmp_path, monkeypatch):
+    (tmp_path / "config.toml").write_text('[[spec]]\nname = "gain"\nfigure = "sparam.s21_db"\nmin = 9\n')
+    folder = tmp_path / "runs" / "cauda.sim.sparam" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,16.8,dB,guessed\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{table.START}\n{table.END}\n")
+    monkeypatch.setattr(sys, "argv", ["table", str(tmp_path / "config.toml"), str(tmp_path / "runs"), str(readme)])
+    with pytest.raises(SystemExit, match="unknown netlist"):
+        table.main()

@@ -24,37 +24,41 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 <!-- results: written by make sim from the runs of signoff sim -->
 | Row | Bench | Figure | Typical | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| bdcell_vc_peak | bdcell | vc_peak_v | 1.358 | at most 1.6 | V | schematic |
-| bdcell_gm_spread | bdcell | gm_in_ms | 0.01462 (sigma/mean of 30 samples) | at most 0.05 |  | schematic |
-| mirror_error | bias | mirror_error_pct | 0.1589 | at most 6 | % | schematic |
-| bias_vc_rise | bias | vc_rise_v | 0.1124 | at most 0.16 | V | schematic |
-| boost_gm_spread | boost | gm_xy_ms | 0.01265 (sigma/mean of 30 samples) | at most 0.05 |  | schematic |
-| p1db_fwd | compress | p1db_fwd_dbm | -1.372 | at least -15 | dBm | schematic |
-| p1db_rev | compress | p1db_rev_dbm | -1.371 | at least -15 | dBm | schematic |
-| vc_peak | compress | vc_peak_v | 1.438 | at most 1.6 | V | schematic |
-| function_tt | function | gain_min_db | 19.59 | at least 9 | dB | schematic |
-| function | function | gain_min_db | 19.59 | at least 9 | dB | schematic |
-| ind_q | ind | q_10g | 10 | at least 9.99 and at most 10.01 |  | configured |
-| match_gain | match | s21_delta_db | 0.3147 (worst of 30 samples) | at most 1 | dB | schematic |
-| match_phase | match | s21_delta_deg | 0.9111 (worst of 30 samples) | at most 10 | deg | schematic |
-| nf_fwd | noise | nf_fwd_db | 6.06 | at most 6 (stretch) | dB | schematic |
-| nf_rev | noise | nf_rev_db | 6.06 | at most 6 (stretch) | dB | schematic |
-| s21_fwd | sparam | s21_fwd_db | 19.6 | at least 9 | dB | schematic |
-| s21_rev | sparam | s21_rev_db | 19.6 | at least 9 | dB | schematic |
-| flat_fwd | sparam | ripple_fwd_db | 0.3962 | at most 3 | dB | schematic |
-| flat_rev | sparam | ripple_rev_db | 0.3962 | at most 3 | dB | schematic |
-| s11_fwd | sparam | s11_fwd_db | -15.87 | at most -7 | dB | schematic |
-| s22_fwd | sparam | s22_fwd_db | -18.37 | at most -7 | dB | schematic |
-| s11_rev | sparam | s11_rev_db | -15.87 | at most -7 | dB | schematic |
-| s22_rev | sparam | s22_rev_db | -18.37 | at most -7 | dB | schematic |
-| s12_fwd | sparam | s12_fwd_db | -72.12 | at most -30 | dB | schematic |
-| s12_rev | sparam | s12_rev_db | -72.12 | at most -30 | dB | schematic |
-| k_fwd | sparam | k_fwd_min | 3.455 | at least 1 |  | schematic |
-| k_rev | sparam | k_rev_min | 3.451 | at least 1 |  | schematic |
-| idd | supply | idd_ma | 29.21 | at most 64 | mA | schematic |
-| iref_headroom | supply | iref_headroom_v | 0.3269 | at least 0.15 | V | schematic |
-| switchover | switchover | settle_ns | 18.5 | at most 100 (stretch) | ns | schematic |
-| switch_vc_peak | switchover | vc_switch_peak_v | 1.337 | at most 1.6 | V | schematic |
+| bdcell_vc_peak | bdcell | vc_peak_v | 1.356 | at most 1.6 | V | extracted |
+| bdcell_gm_spread | bdcell | gm_in_ms | 0.01659 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
+| mirror_error | bias | mirror_error_pct | 0.08771 | at most 6 | % | extracted |
+| bias_vc_rise | bias | vc_rise_v | 0.113 | at most 0.16 | V | extracted |
+| boost_gm_spread | boost | gm_xy_ms | 0.01678 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
+| p1db_fwd | compress | p1db_fwd_dbm | -2.011 | at least -15 | dBm | extracted |
+| p1db_rev | compress | p1db_rev_dbm | -2.012 | at least -15 | dBm | extracted |
+| vc_peak | compress | vc_peak_v | 1.414 | at most 1.6 | V | extracted |
+| function_tt | function | gain_min_db | 16.73 | at least 9 | dB | extracted |
+| function | function | gain_min_db | 16.73 | at least 9 | dB | extracted |
+| ind_q | ind | q_10g | 10 | at least 9.99 and at most 10.01 |  | model only |
+| match_gain | match | s21_delta_db | 0.2632 (worst of 30 samples) | at most 1 | dB | extracted |
+| match_phase | match | s21_delta_deg | 1.275 (worst of 30 samples) | at most 10 | deg | extracted |
+| match_gain_dir_levels | match | s21_delta_db | 0.2632 (worst of 30 samples) | at most 1 | dB | extracted |
+| match_phase_dir_levels | match | s21_delta_deg | 1.275 (worst of 30 samples) | at most 10 | deg | extracted |
+| nf_fwd | noise | nf_fwd_db | 6.497 | at most 6 (stretch) | dB | extracted |
+| nf_rev | noise | nf_rev_db | 6.501 | at most 6 (stretch) | dB | extracted |
+| s21_fwd | sparam | s21_fwd_db | 16.8 | at least 9 | dB | extracted |
+| s21_rev | sparam | s21_rev_db | 16.73 | at least 9 | dB | extracted |
+| flat_fwd | sparam | ripple_fwd_db | 0.4654 | at most 3 | dB | extracted |
+| flat_rev | sparam | ripple_rev_db | 0.4529 | at most 3 | dB | extracted |
+| s11_fwd | sparam | s11_fwd_db | -15.12 | at most -7 | dB | extracted |
+| s22_fwd | sparam | s22_fwd_db | -17.43 | at most -7 | dB | extracted |
+| s11_rev | sparam | s11_rev_db | -15.1 | at most -7 | dB | extracted |
+| s22_rev | sparam | s22_rev_db | -17.46 | at most -7 | dB | extracted |
+| s12_fwd | sparam | s12_fwd_db | -74.38 | at most -30 | dB | extracted |
+| s12_rev | sparam | s12_rev_db | -74.47 | at most -30 | dB | extracted |
+| k_fwd | sparam | k_fwd_min | 3.3 | at least 1 |  | extracted |
+| k_rev | sparam | k_rev_min | 3.295 | at least 1 |  | extracted |
+| idd | supply | idd_ma | 29.19 | at most 64 | mA | extracted |
+| iref_headroom | supply | iref_headroom_v | 0.3269 | at least 0.15 | V | extracted |
+| mirror_error_dir_levels | supply | mirror_error_pct | 0.09029 | at most 6 | % | extracted |
+| switchover | switchover | settle_ns | 16.5 | at most 100 (stretch) | ns | extracted |
+| switch_vc_peak | switchover | vc_switch_peak_v | 1.323 | at most 1.6 | V | extracted |
+| s21_tempco | tempco | s21_drift_db | 0.4478 | at most 1.5 | dB | extracted |
 <!-- end of results -->
 
 ## Use
