@@ -24,7 +24,7 @@ passes its reference voltage to one bias line and clamps the other to ground.
      - devices on
      - signal path
    * - 0
-     - reference (0.87 V at tt)
+     - reference (0.87 V at tt, bias bench)
      - 0 V
      - inward devices of stage A, boost x to y, outward devices of stage B
      - rfa to rfb
@@ -126,21 +126,21 @@ the two directions differ, the table gives the worse one.
      - above 1
    * - Forward less reverse S21, magnitude, 30 samples
      - match
-     - MG_TT
-     - MG_W
-     - MG_C
+     - 0.26 dB
+     - 0.30 dB
+     - fast_cold
      - at most 1.0 dB
    * - Forward less reverse S21, phase, 30 samples
      - match
-     - MP_TT
-     - MP_W
-     - MP_C
+     - 1.28 deg
+     - 1.31 deg
+     - slow_hot
      - at most 10 deg
    * - The same with DIR 0.3 V inside its rail, magnitude
      - match
-     - MGD_TT
-     - MGD_W
-     - MGD_C
+     - 0.26 dB
+     - 0.30 dB
+     - fast_cold
      - at most 1.0 dB
    * - S21 change from -20 to 85 C
      - tempco
