@@ -162,3 +162,41 @@ Fix
    operating point of 2 of its 120 mismatch samples at slow_hot (samples 12
    and 27, a self-heating NaN again). The same sample 12 converged with the
    sparse solver, so the short decks keep it, as the noise deck must.
+
+Decap row first held to a critically damped supply
+--------------------------------------------------
+
+Seen
+   The first limit of the decap's own row, 6 ohm of peak supply impedance
+   behind the 1 nH bond wire, failed at every corner: 9.74 to 9.97 ohm on
+   the drawn decap, and 9.94 ohm on its schematic (decap bench).
+
+Cause
+   The limit was written before any run, from the line impedance
+   sqrt(L/C) of about 3.2 ohm, as if the resonance were critically damped.
+   The decap was designed to keep the loop through the supply stable, and
+   it damps the resonance to a Q of about 3, against about 32 with plain
+   capacitance.
+
+Fix
+   The row holds the peak to 12 ohm, which the damped branch meets with
+   margin at every corner and which plain capacitance would miss by a
+   factor of eight. Stability itself stays with the K rows of the whole
+   amplifier.
+
+Generated MOS devices against the kit's rules
+---------------------------------------------
+
+Seen
+   MOS capacitors from Magic's generator failed the kit's DRC: with its
+   guard ring the ring sat 0.22 um from the gates (pSD.j asks for 0.30),
+   and with its gates joined the gate-bar Metal2 came within 0.15 um of the
+   drain strips (M2.b asks for 0.21).
+
+Cause
+   The generator's own spacing rules are looser than the kit's deck.
+
+Fix
+   The bias and decap cells draw every MOS with ``guard 0`` and
+   ``viagate 0`` and add their own substrate ties and gate straps. Both
+   cells pass the kit's DRC.
