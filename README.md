@@ -73,7 +73,7 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 
 `make check` is the test command that CI runs (`.ci/run`).
 
-The sign-off tool `signoff` is required, as are ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Python 3 (make installs numpy, scikit-rf, pytest and matplotlib from `requirements.txt`), and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and CAUDA is in that state now: its behavioural model and its two planted circuit faults are not built yet.
+The sign-off tool `signoff` is required, as are ngspice 45, xschem, Magic, netgen, Python 3 (make installs numpy, scikit-rf, pytest, matplotlib and KLayout's Python module from `requirements.txt`), and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and CAUDA is in that state now: its behavioural model and its two planted circuit faults are not built yet.
 
 ## Pins
 
