@@ -354,7 +354,8 @@ Layout
 
 .. image:: core_layout.png
 
-The core is one Magic cell of 422 by 242 um (102,000 um2), drawn by
+The core is one Magic cell of 422 by 242 um (102,000 um2 in the LVS of
+``signoff/core.toml``), drawn by
 ``layout/core.tcl`` from the leaf layouts and mirror-symmetric about the
 boost. Its lower band holds the bias cell on the axis and the inner-line
 terminations, the middle band the DC blocks, the four distributed cells and

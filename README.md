@@ -13,7 +13,7 @@ CAUDA is a switchless bidirectional amplifier for the 7 to 13 GHz element path o
 
 Every gain device is built from one unit, an npn13G2 with Nx = 1 at 0.5 mA behind its own 44 ohm rppd ballast. The inward device of a cell has 12 units and carries the gain, the outward device has 7 units and is sized for the collector peak, and the boost has 16 units each way. Each line reaches VDD through a 5 nH choke at its terminated end. The lines and chokes are lumped inductors with a Q of 10 at 10 GHz, outside the active core.
 
-The active core is drawn in Magic as one cell, mirror-symmetric about the boost, in 422 by 242 um (102,000 um2). Every inductor node is a TopMetal2 pin on the core's top or bottom edge, placed for the line inductors and chokes. Every bench simulates the core extracted from that layout.
+The active core is drawn in Magic as one cell, mirror-symmetric about the boost, in 422 by 242 um (102,000 um2, from the LVS of `signoff/core.toml`). Every inductor node is a TopMetal2 pin on the core's top or bottom edge, placed for the line inductors and chokes. Every bench simulates the core extracted from that layout.
 
 ![core layout](doc/core_layout.png)
 
