@@ -6,7 +6,9 @@
 * reverse from 20 ns and forward again from 121 ns
 Vdir dsrc 0 pulse(0 {vdd} 20n 1n 1n 100n 400n)
 
-XDUT iref dir vbf vbr vdd 0 bias
+* the cell, with its own supply current sensed
+XDUT iref dir vbf vbr vcell 0 bias
+VMB vdd vcell 0
 
 * load each line with 54 units as in the core
 XA1 oa ia vbf vbr 0 bdcell
@@ -35,7 +37,7 @@ XDC vdd 0 decap
 
 .control
 echo "bias: transient across both DIR edges"
-save v(vbf) v(vbr) v(iref) v(vdd) v(oa) v(ia) v(ib) v(ob) i(viref) i(vmoa) i(vmia) i(vmib) i(vmob)
+save v(vbf) v(vbr) v(iref) v(vdd) v(oa) v(ia) v(ib) v(ob) i(viref) i(vmoa) i(vmia) i(vmib) i(vmob) i(vmb)
 tran 0.1n 220n
 let icore = i(vmoa) + i(vmia) + i(vmib) + i(vmob)
 
@@ -46,12 +48,14 @@ meas tran viref_rev find v(iref) at=119n
 meas tran vdd_rev find v(vdd) at=119n
 meas tran iref_rev find i(viref) at=119n
 meas tran icore_rev find icore at=119n
+meas tran icell_rev find i(vmb) at=119n
 meas tran vbf_fwd find v(vbf) at=219n
 meas tran vbr_fwd find v(vbr) at=219n
 meas tran viref_fwd find v(iref) at=219n
 meas tran vdd_fwd find v(vdd) at=219n
 meas tran iref_fwd find i(viref) at=219n
 meas tran icore_fwd find icore at=219n
+meas tran icell_fwd find i(vmb) at=219n
 
 * time the ramps between 10% and 90% of the on line
 let vbf_low = 0.1*vbf_fwd
@@ -88,6 +92,8 @@ end
 * report the figures
 echo "bias: figures"
 let iref_ma = 1e3*iref_fwd
+let icell_fwd_ma = 1e3*icell_fwd
+let icell_rev_ma = 1e3*icell_rev
 let unit_fwd_ma = 1e3*icore_fwd/54
 let unit_rev_ma = 1e3*icore_rev/54
 let mirror_error_fwd_pct = 100*(icore_fwd/54/(iref_fwd/4) - 1)
@@ -113,6 +119,7 @@ let vbf_fall_ns = 1e9*vbf_fall
 let vbf_rise_ns = 1e9*vbf_rise
 let vbr_fall_ns = 1e9*vbr_fall
 print iref_ma unit_fwd_ma unit_rev_ma mirror_error_fwd_pct mirror_error_rev_pct mirror_error_pct
+print icell_fwd_ma icell_rev_ma
 print iref_pin_v iref_headroom_v von_fwd_v von_rev_v voff_fwd_v voff_rev_v
 print vbr_rise_ns vbf_fall_ns vbf_rise_ns vbr_fall_ns vc_peak_v vc_rise_v
 .endc

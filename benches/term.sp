@@ -13,6 +13,12 @@ let Rbase = 50
 sp lin 1 10g 10g
 let s11_db = db(s_1_1)
 print s11_db
+
+* impedance at 10 GHz for the behavioural model
+let z = 50*(1 + s_1_1)/(1 - s_1_1)
+let z_re_ohm = real(z)
+let z_im_ohm = imag(z)
+print z_re_ohm z_im_ohm
 .endc
 
 .end
