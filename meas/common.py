@@ -116,15 +116,15 @@ class Record:
         return names
 
 
-def read_wrdata(folder, name, columns):
-    """Read a wrdata file and check it has a time column and `columns`."""
+def read_wrdata(folder, name, columns, scale="time"):
+    """Read a wrdata file and check it has its scale column first and `columns`."""
     path = need_file(folder, name)
     lines = read_lines(path)
     if not lines:
         raise MeasError(f"{path}: empty file")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasError(f"{path}: header must start with 'time', got {lines[0][:60]!r}")
+    if not names or names[0] != scale:
+        raise MeasError(f"{path}: header must start with '{scale}', got {lines[0][:60]!r}")
     if len(set(names)) != len(names):
         raise MeasError(f"{path}: repeated column name in header")
     for col in columns:
@@ -146,7 +146,7 @@ def read_wrdata(folder, name, columns):
                 to_float(f, f"{path}:{n}")
         raise MeasError(f"{path}: unreadable data")
     if np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] <= data[0, 0]:
-        raise MeasError(f"{path}: time column does not increase")
+        raise MeasError(f"{path}: {scale} column does not increase")
     return Record(path, names, data)
 
 

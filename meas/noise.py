@@ -3,11 +3,14 @@ import math
 import re
 import sys
 
-from .common import MeasError, need_file, read_lines, to_float
+import numpy as np
+
+from .common import MeasError, need_file, read_lines, read_wrdata, to_float
 
 # Port resistors of the noise deck: the driven source and the output load.
 PORTS = {"fwd": ("rsa", "rsb"), "rev": ("rsb", "rsa")}
 TOP = 5
+BAND = (7e9, 13e9)
 
 
 def read_print_all(folder, name):
@@ -59,6 +62,17 @@ def run_temperature(folder):
     return values[0]
 
 
+def noise_factor(path, total, source, load, kelvin):
+    """Noise factor referred to a 290 K source, from output noise powers."""
+    # F is all output noise but the load's over the source resistor's own.
+    factor = (total - load) / source
+    if np.min(factor) < 1 - 1e-6:
+        raise MeasError(f"{path}: noise factor {np.min(factor):.4g} is below 1")
+
+    # Refer to a 290 K source: .noise gives the source resistor the run's temperature.
+    return 1 + (factor - 1) * kelvin / 290
+
+
 def noise_figure(folder, direction, kelvin):
     path, pairs = read_print_all(folder, f"noise_{direction}.txt")
     source, load = PORTS[direction]
@@ -68,13 +82,7 @@ def noise_figure(folder, direction, kelvin):
         if port not in totals:
             raise MeasError(f"{path}: missing key 'onoise_{port}'")
 
-    # F is all output noise but the load's over the source resistor's own.
-    factor = (total - totals[load] ** 2) / totals[source] ** 2
-    if factor < 1 - 1e-6:
-        raise MeasError(f"{path}: noise factor {factor:.4g} is below 1")
-
-    # Refer to a 290 K source: .noise gives the source resistor the run's temperature.
-    factor = 1 + (factor - 1) * kelvin / 290
+    factor = noise_factor(path, total, totals[source] ** 2, totals[load] ** 2, kelvin)
 
     # Report the largest groups of devices
     groups = {}
@@ -86,6 +94,21 @@ def noise_figure(folder, direction, kelvin):
     for name in sorted(groups, key=groups.get, reverse=True)[:TOP]:
         print(f"  {name} {100 * groups[name] / added:.1f} %", file=sys.stderr)
     return 10 * math.log10(factor)
+
+
+def band_figure(folder, direction, kelvin):
+    """Frequencies and noise figures in dB of the band sweep, 290 K source."""
+    source, load = (f"onoise_{port}" for port in PORTS[direction])
+    rec = read_wrdata(folder, f"noise_band_{direction}.dat", ["onoise_spectrum", source, load],
+                      scale="frequency")
+    f = rec.t
+    if f[0] > BAND[0] * (1 + 1e-9) or f[-1] < BAND[1] * (1 - 1e-9):
+        raise MeasError(f"{rec.path}: the sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not cover "
+                        f"{BAND[0]:.4g} to {BAND[1]:.4g} Hz")
+    if np.any(rec[source] <= 0):
+        raise MeasError(f"{rec.path}: no noise from the source resistor {source}")
+    factor = noise_factor(rec.path, rec["onoise_spectrum"] ** 2, rec[source] ** 2, rec[load] ** 2, kelvin)
+    return f, 10 * np.log10(factor)
 
 
 def run(folder):

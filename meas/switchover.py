@@ -38,7 +38,7 @@ def settle_time(path, edge, stop, window, ends, level):
     return ends[first] - edge
 
 
-def run(folder):
+def settings(folder):
     path, cfg = read_cfg(folder, "switchover.cfg",
                          ["freq_fwd", "freq_rev", "window", "vdd_nominal", "edges"])
     freq = {"fwd": cfg_positive(path, cfg, "freq_fwd"), "rev": cfg_positive(path, cfg, "freq_rev")}
@@ -52,7 +52,17 @@ def run(folder):
                             f"not a whole number")
     if any(b <= a for a, b in zip(edges, edges[1:])):
         raise MeasError(f"{path}: edges must rise")
+    return freq, window, vdd_nominal, edges
 
+
+def window_starts(t, window):
+    """Windows that fit the record, a quarter window apart."""
+    count = int(np.floor((t[-1] - t[0] - window) / (window / 4) + 1e-6)) + 1
+    return t[0] + np.arange(max(count, 0)) * window / 4
+
+
+def run(folder):
+    freq, window, vdd_nominal, edges = settings(folder)
     rec = read_wrdata(folder, "switchover.dat", ["dir", "out_b", "out_a", "vdd"])
     t = rec.t
     if edges[0] <= t[0] or edges[-1] >= t[-1]:
@@ -60,8 +70,7 @@ def run(folder):
     if len(t) < MIN_SAMPLES_PER_PERIOD * (t[-1] - t[0]) * max(freq.values()):
         raise MeasError(f"{rec.path}: too coarse: {len(t)} samples, need "
                         f"{MIN_SAMPLES_PER_PERIOD} per period of the faster tone")
-    count = int(np.floor((t[-1] - t[0] - window) / (window / 4) + 1e-6)) + 1
-    starts = t[0] + np.arange(max(count, 0)) * window / 4
+    starts = window_starts(t, window)
     ends = starts + window
     level = {"fwd": levels_db(rec, "out_b", freq["fwd"], starts, window),
              "rev": levels_db(rec, "out_a", freq["rev"], starts, window)}

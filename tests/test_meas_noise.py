@@ -1,7 +1,13 @@
 """Noise figure bench"""
 import math
+import shutil
 
+import numpy as np
 import pytest
+
+from conftest import CASES, write_wrdata
+from meas import noise
+from meas.common import MeasError
 
 
 def write_noise(path, source, load, others=(), extra=""):
@@ -120,3 +126,49 @@ def test_refuses_temperature_in_celsius(tmp_path, run_meas):
     write_temperature(tmp_path, 27.0)
     result = run_meas("noise", tmp_path)
     assert result.failed("noise_temp.txt", "outside")
+
+
+def write_band(folder, direction, factors, load=0.3):
+    """A band file as the deck's wrdata writes it, with a unit source density and the given F."""
+    source, other = ("onoise_rsa", "onoise_rsb") if direction == "fwd" else ("onoise_rsb", "onoise_rsa")
+    factors = np.asarray(factors, dtype=float)
+    columns = {"frequency": np.linspace(7e9, 13e9, len(factors)),
+               "onoise_spectrum": np.sqrt(factors + load ** 2),
+               source: np.ones(len(factors)), other: np.full(len(factors), load)}
+    write_wrdata(folder / f"noise_band_{direction}.dat", columns)
+
+
+def test_band_figures(tmp_path):
+    # F of 2, 4 and 8 reads 3.0103, 6.0206 and 9.0309 dB, and F = 4 at 358 K reads 6.7242 dB.
+    write_band(tmp_path, "fwd", [2, 4, 8])
+    write_band(tmp_path, "rev", [4, 4, 4])
+    f, nf = noise.band_figure(tmp_path, "fwd", 290.0)
+    assert f == pytest.approx([7e9, 10e9, 13e9])
+    assert nf == pytest.approx([3.0103, 6.0206, 9.0309], abs=1e-4)
+    _, nf = noise.band_figure(tmp_path, "rev", 358.0)
+    assert nf == pytest.approx([6.7242] * 3, abs=1e-4)
+
+
+def test_band_of_ngspice_pad(tmp_path):
+    # cases/pad_noise.cir: a matched 6 dB pad at 27 C reads 6.1332 dB against 290 K
+    shutil.copy(CASES / "pad_noise.dat", tmp_path / "noise_band_fwd.dat")
+    f, nf = noise.band_figure(tmp_path, "fwd", 300.15)
+    assert len(f) == 13
+    assert nf == pytest.approx([6.1332] * 13, abs=1e-3)
+
+
+def test_band_refuses_bad_input(tmp_path):
+    write_band(tmp_path, "fwd", [2, 4, 8])
+    with pytest.raises(MeasError, match="missing file"):
+        noise.band_figure(tmp_path, "rev", 290.0)
+
+    path = tmp_path / "noise_band_fwd.dat"
+    path.write_text(path.read_text().replace("1.00000000e+00", "1.0e+00V", 1))
+    with pytest.raises(MeasError, match="not a number"):
+        noise.band_figure(tmp_path, "fwd", 290.0)
+
+    # cut after the 10 GHz row
+    write_band(tmp_path, "fwd", [2, 4, 8])
+    path.write_text("\n".join(path.read_text().splitlines()[:3]) + "\n")
+    with pytest.raises(MeasError, match="does not cover"):
+        noise.band_figure(tmp_path, "fwd", 290.0)
