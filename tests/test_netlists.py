@@ -48,4 +48,6 @@ def test_decks_load_only_the_top_level():
     print("checking bench includes")
     for deck in sorted((REPO / "benches").glob("*.sp")):
         for name in re.findall(r"(?im)^\.include\s+\S*?([\w.]+)\s*$", deck.read_text()):
-            assert name in ("cauda.spice", "ind.spice", "fixture.spice", "sources.spice"), f"{deck.name} includes {name}"
+            # model_card.spice is the fit that the model bench writes beside its deck
+            assert name in ("cauda.spice", "ind.spice", "fixture.spice", "sources.spice",
+                            "model_card.spice"), f"{deck.name} includes {name}"

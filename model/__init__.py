@@ -1,0 +1,1 @@
+"""CAUDA behavioural model"""
