@@ -184,6 +184,17 @@ the two directions differ, the table gives the worse one.
      - 1.40 V
      - fast_cold
      - at most 1.6 V
+   * - Model S21 at 10 GHz less transistor S21
+     - model
+     - 0.057 dB
+     - 0.147 dB
+     - slow_hot
+     - at most 0.5 dB
+
+Every row of the sign-off configuration, the block rows included, is in
+the table below, written by ``make rows`` from the same run.
+
+.. include:: rows.inc
 
 The noise figure misses its stretch row at every corner but fast_cold. At
 slow_hot the largest added noise comes from the boost base resistor RBF,
@@ -196,6 +207,93 @@ outer line A (noise bench, post.log, five largest devices).
 
 Both plots are written by ``make sim`` (``meas/plot.py``) from the sparam
 and compress benches at tt on the extracted core.
+
+.. image:: sparam_corners.png
+
+.. image:: noise_corners.png
+
+.. image:: switchover_tt.png
+
+These three plots are written by ``make plots`` from runs without mismatch
+on the extracted core, of the sparam and noise benches at the four corners
+and of the switchover bench at tt. From 7 to 13 GHz, S21 stays between
+14.2 dB (slow_hot) and 19.0 dB (fast_cold) in both directions. The noise
+figure is highest at the low band edge, 7.6 dB at tt and 8.4 dB at slow_hot
+at 7 GHz, against 6.5 and 7.5 dB at 10 GHz. The switchover plot gives the
+level of each direction's output tone in 2 ns windows, so every edge is
+smeared over one window.
+
+The same sparam runs are copied by ``make touchstone`` to
+``build/touchstone/cauda_CORNER_DIRECTION.s2p``. Port 1 is rfa in the
+forward files and rfb in the reverse files, so S21 is the gain in both.
+
+Behavioural model
+-----------------
+
+``model/cauda.va`` is a Verilog-A model of the whole amplifier for OpenVAF,
+with the pins of ``cauda``. ``make model`` compiles it to
+``build/model/cauda.osdi``. You instantiate it as an OSDI device with the
+fitted card, for example ``NMODEL rfa rfb dir iref vdd vss cauda_fit``. It is
+continuous-time only and holds these equations:
+
+- Each distributed cell and the boost is a two-port Y-matrix at 10 GHz in
+  each of its two bias states, written as a conductance and a capacitance
+  per entry. The direction select blends the two states.
+- The transfer terms pass through a current-limited law,
+  i = Y21 vsat tanh(v/vsat), with vsat fitted for each device.
+- The DC blocks are a series R and C with a shunt capacitance on each side.
+  Each termination is R in series with C.
+- The lines and chokes are the lumped inductors of ``src/ind.spice``, and
+  each line node carries the wiring capacitance of the drawn core.
+- The direction select is s = (1 - tanh((V(dir) - V(vdd)/2)/20 mV))/2.
+- The supply current is the unit current times 12, 7 and 16 units, drawn
+  from the line nodes through the chokes, plus the bias cell's own current.
+  The iref pin is a resistor.
+
+The ``model`` bench of ``signoff/cauda.toml`` fits the model at each corner
+and then runs it beside the transistor amplifier in one 10 GHz .sp
+(``benches/model.sp``). It is never fitted to the whole amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Taken from
+   * - Y-matrix of the cell in each state, vsat of the inward and outward
+       devices
+     - bdcell deck: both taps held at AC ground and driven in turn, the
+       transfer again with the reference 5% lower, and a drive test at
+       twice the swing where the device current reaches its bias
+   * - Y-matrix of the boost in each state, its vsat
+     - boost deck, in the same way
+   * - bias-line voltages, unit current, iref pin voltage, the bias cell's
+       own supply current
+     - bias deck, with all 54 units on the bias lines
+   * - termination R and C
+     - term deck, impedance at 10 GHz
+   * - DC block R, C and shunt capacitance
+     - dcblock deck, Y-matrix at 10 GHz
+   * - wiring capacitance on each line node
+     - the extracted core less the extracted leaves on that node
+
+The block decks bias their cell from a bias cell that only that block
+loads, which leaves the bias lines a few millivolts above the core's. The
+fit therefore moves each transfer term to the core's bias-line voltage,
+interpolating between the two reference levels.
+
+.. include:: model_figures.inc
+
+The model's compression is reported by ``make sweep``, which fits the model
+at tt and runs it from 7 to 13 GHz and -40 to +5 dBm of available power in
+both directions. Failed points are listed under the table.
+
+.. include:: model_sweep.inc
+
+.. image:: model_sweep.png
+
+The model compresses about 1.3 dB earlier than the transistors, which reach
+-2.0 dBm at 10 GHz (compress bench, tt, extracted). Its law limits the
+current of each device and leaves out the collector swing.
 
 Schematic and extracted core
 ----------------------------

@@ -200,3 +200,64 @@ Fix
    The bias and decap cells draw every MOS with ``guard 0`` and
    ``viagate 0`` and add their own substrate ties and gate straps. Both
    cells pass the kit's DRC.
+
+Model gain scaled by a device law
+---------------------------------
+
+Seen
+   The first fit of the behavioural model put its S21 at 10 GHz 0.17 dB
+   below the transistors at tt and 0.21 dB below at slow_cold (model bench,
+   extracted core). Without the scaling it was 0.24 dB above.
+
+Cause
+   The block benches bias their cell from the bias cell loaded by that
+   block alone, and the core loads the same lines with all 54 units. The
+   unit current in the blocks was 3% above the core's. The fit moved each
+   block's transconductance to the core's current by the law of a
+   degenerated unit, Gm = gm/(1 + gm R), which gives 0.54 of the current's
+   relative change. At 10 GHz the blocks follow their current by about 0.3.
+
+Fix
+   The bdcell and boost decks measure the transfer term again with the
+   reference 5% lower, and the fit interpolates between the two points at
+   the core's bias-line voltage from the bias bench. The voltage is used
+   rather than the unit current, because a block deck reads its unit
+   current through the design's unit count. The error is now 0.01 to
+   0.15 dB over the four corners.
+
+Drive test stalled at fast_cold
+-------------------------------
+
+Seen
+   The first cut of the bdcell deck's drive test ran for more than five
+   minutes at fast_cold inside the model bench.
+
+Cause
+   The deck switched to Gear integration only before its last transient,
+   and the new drive tests ran before it with the trapezoidal rule.
+
+Fix
+   The bdcell and boost decks select Gear in their netlist options, so
+   every transient uses it.
+
+Boost deck lost its operating point
+-----------------------------------
+
+Seen
+   With its Y-matrix runs added, the boost deck failed at slow_hot: after
+   three good analyses the fourth operating point ended in NaN, first in
+   the bias cell's reference (model bench, extracted leaves). A first fix,
+   ``noopiter=0`` in the deck's options, let that corner pass, but the whole
+   sign-off run then lost mismatch sample 9 at tt the same way, after a
+   singular matrix at an HBT's internal collector node.
+
+Cause
+   The deck solves its operating point more than a dozen times, and each
+   solve falls back to gmin and source stepping. Which solve fails moved
+   with any small change to the deck, so ``noopiter=0`` had only moved the
+   failure. It does not clear the configuration's ``noopiter``.
+
+Fix
+   The boost and bdcell decks give every node 1 nS to ground
+   (``rshunt=1e9``). Both failing runs then converge, and the figures move
+   by less than 0.01%.

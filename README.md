@@ -70,10 +70,16 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 | `make layout` | draws every leaf and the core from their Magic scripts into `build/layout/` |
 | `make picture` | writes the picture of the core layout in `doc/` |
 | `make crossings` | runs the shortest benches once at the corner crossings outside CI |
+| `make touchstone` | runs the sparam bench at the four corners, three at once, and copies its Touchstone files to `build/touchstone/` (for example `cauda_tt_fwd.s2p`) |
+| `make plots` | does what `make touchstone` does, runs the noise bench at the four corners and the switchover bench at typical, and writes their plots in `doc/` |
+| `make model` | compiles the Verilog-A model `model/cauda.va` with OpenVAF into `build/model/cauda.osdi` |
+| `make model-table` | fits the model and runs it beside the transistors at the four corners, and writes the agreement table in `doc/` |
+| `make rows` | tabulates every row of the last `signoff run signoff/cauda.toml` at typical and at its worst corner for the datasheet |
+| `make sweep` | fits the model at typical and sweeps its compression from 7 to 13 GHz and -40 to +5 dBm in both directions, into a table and a plot in `doc/` |
 
 `make check` is the test command that CI runs (`.ci/run`).
 
-The sign-off tool `signoff` is required, as are ngspice 45, xschem, Magic, netgen, Python 3 (make installs numpy, scikit-rf, pytest, matplotlib and KLayout's Python module from `requirements.txt`), and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and CAUDA is in that state now: its behavioural model and its two planted circuit faults are not built yet.
+The sign-off tool `signoff` is required, as are ngspice 45, xschem, Magic, netgen, OpenVAF, Python 3 (make installs numpy, scikit-rf, pytest, matplotlib and KLayout's Python module from `requirements.txt`), and the IHP SG13G2 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Pins
 
@@ -93,7 +99,8 @@ The sign-off tool `signoff` is required, as are ngspice 45, xschem, Magic, netge
 | `layout/` | one Magic Tcl script for each leaf and for the core, the kit devices they place, and the layout picture |
 | `src/` | hand-written SPICE levels: core, cauda and the inductor model ind |
 | `benches/` | ngspice testbenches, one per figure group, the shared fixture and sources, and the crossing corners |
-| `meas/` | Python that reduces the bench output to figures, run as each bench's post |
+| `meas/` | Python that reduces the bench output to figures, run as each bench's post, and draws the plots |
+| `model/` | the Verilog-A model of the whole amplifier, its fit from the block decks, the model bench, the compression sweep and the agreement table |
 | `signoff/` | the sign-off configurations (the whole amplifier, the core and each leaf), the locked limits and the pending list |
 | `doc/` | datasheet, corner crossings, design review and design failures |
 | `tests/` | unit tests of the measurements and netlists, and the planted faults |
