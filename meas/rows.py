@@ -7,7 +7,9 @@ from .table import limit_of, netlist_of, rows_of
 
 
 def corner_of(where):
-    return where.split(",")[0].strip()
+    """The corner that a record's place starts with, as in "tt sample 3" or
+    "slow_hot dir_margin=0.3"."""
+    return where.replace(",", " ").split()[0]
 
 
 def nearest_limit(row, values):
@@ -41,13 +43,15 @@ def table(config, values_csv, run):
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Bench", "     - tt", "     - Worst", "     - At", "     - Limit",
              "     - Netlist"]
-    for name, row in rows.items():
+    # Group the rows by bench, in the order that the configuration gives them
+    order = sorted(rows.items(), key=lambda item: item[1]["figure"].split(".", 1)[0])
+    for name, row in order:
         entries = found[name]
         bench = row["figure"].split(".", 1)[0]
         unit = f" {row['unit']}" if row.get("unit") else ""
         typical = [value for corner, value, _ in entries if corner == "tt"]
         worst = nearest_limit(row, [value for _, value, _ in entries])
-        at = sorted({corner for corner, value, _ in entries if value == worst})
+        at = sorted({record["where"] for _, value, record in entries if value == worst})
         lines += [f"   * - {name}", f"     - {bench}",
                   f"     - {nearest_limit(row, typical):.4g}{unit}" if typical else "     - not run",
                   f"     - {worst:.4g}{unit}", f"     - {', '.join(at)}",

@@ -22,7 +22,18 @@ def test_typical_and_worst_corner(tmp_path):
                             "delta,\"fast_cold, sample 4\",0.30,dB,configured"])
     assert "   * - gain\n     - sparam\n     - 16.8 dB\n     - 14.2 dB\n     - slow_hot\n" \
            "     - at least 9 dB\n     - extracted" in text
-    assert "   * - delta\n     - match\n     - 0.26 dB\n     - 0.3 dB\n     - fast_cold\n" in text
+    assert "   * - delta\n     - match\n     - 0.26 dB\n     - 0.3 dB\n     - fast_cold, sample 4\n" in text
+
+
+def test_samples_and_conditions_at_typical(tmp_path):
+    print("rows: places written as signoff writes them, with a sample and a condition")
+    text = write(tmp_path, ["gain,tt dir_margin=0.3,16.8,dB,configured",
+                            "gain,slow_hot dir_margin=0.3,14.2,dB,configured",
+                            "delta,tt sample 1,0.2,dB,configured",
+                            "delta,tt sample 2,0.26,dB,configured",
+                            "delta,slow_hot sample 23,0.30,dB,configured"])
+    assert "     - 16.8 dB\n     - 14.2 dB\n     - slow_hot dir_margin=0.3\n" in text
+    assert "     - 0.26 dB\n     - 0.3 dB\n     - slow_hot sample 23\n" in text
 
 
 @pytest.mark.parametrize("low, high", [("14.2", "19.0"), ("19.0", "14.2")])
