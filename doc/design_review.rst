@@ -45,8 +45,11 @@ First review
      - blocks a requirement
      - The model command runs the block decks itself and compares the
        cascade with its own whole-amplifier run.
-     - Not built yet: the model bench and the row ``model_s21`` are on the
-       pending list.
+     - The ``model`` bench, which runs the bdcell, boost, bias, term and
+       dcblock decks, fits the model from them and runs it beside the
+       transistors (row ``model_s21``, every corner, extracted core). The
+       planted fault ``small_boost_coupling`` changes only the boost and
+       must fail the model's own gain (row ``model_gain``).
    * - R4
      - At slow_hot the HBT beta falls near 230, so base current takes 11 to
        15% of a 1 mA reference, and a follower helper does not fit in 1.14 V.
@@ -68,8 +71,10 @@ First review
        be drawn, checked or extracted.
      - blocks a requirement
      - The core is drawn as one mirror-symmetric cell and listed once drawn.
-     - Not built yet: the drawn core and every leaf layout are on the pending
-       list.
+     - The core's configuration (kit DRC and LVS of the drawn core, and row
+       ``core_drawn_match``), every bench of the amplifier on the extracted
+       core, and the planted fault ``open_reverse_feed``, which must fail
+       the core's LVS.
    * - R7
      - Small coupling capacitors leave the base resistors and the inner-line
        termination dominant, for a noise figure of 6.2 to 13 dB.
@@ -119,8 +124,8 @@ short ngspice runs.
      - blocks a clean layout
      - Every large capacitor is an array of equal MIMs: the decap 5 and 8 of
        70 um, each termination 2 of 57 um, each bias line 3 of 74 um.
-     - The schematics now. The kit's DRC of each leaf once drawn (the
-       layouts are on the pending list).
+     - The kit's DRC of each drawn leaf and of the core, in their own
+       configurations.
    * - S2
      - At a DIR change the old devices lose their current within about
        1.5 ns while the new line charges for 8 to 10 ns, so the chokes see

@@ -39,6 +39,8 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 | match_phase | match | s21_delta_deg | 1.275 (worst of 30 samples) | at most 10 | deg | extracted |
 | match_gain_dir_levels | match | s21_delta_db | 0.2632 (worst of 30 samples) | at most 1 | dB | extracted |
 | match_phase_dir_levels | match | s21_delta_deg | 1.275 (worst of 30 samples) | at most 10 | deg | extracted |
+| model_s21 | model | s21_error_db | 0.0568 | at most 0.5 | dB | extracted |
+| model_gain | model | model_s21_min_db | 16.68 | at least 9 | dB | extracted |
 | nf_fwd | noise | nf_fwd_db | 6.497 | at most 6 (stretch) | dB | extracted |
 | nf_rev | noise | nf_rev_db | 6.501 | at most 6 (stretch) | dB | extracted |
 | s21_fwd | sparam | s21_fwd_db | 16.8 | at least 9 | dB | extracted |
