@@ -291,8 +291,9 @@ both directions. Failed points are listed under the table.
 
 .. image:: model_sweep.png
 
-The model compresses about 1.3 dB earlier than the transistors, which reach
--2.0 dBm at 10 GHz (compress bench, tt, extracted). Its law limits the
+The model's output P1dB at 10 GHz is -3.3 dBm (``make sweep``, model fitted
+by the model bench at tt on the extracted core), about 1.3 dB earlier than
+the transistors, which reach -2.0 dBm (compress bench, tt, extracted). Its law limits the
 current of each device and leaves out the collector swing.
 
 Schematic and extracted core
