@@ -24,12 +24,21 @@ C {devices/lab_pin.sym} 20 -500 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l4 lab=rt}
 T {MTR is 8u of the 108u of a line switch and is always on. It carries the base current of
 4 units where a switch carries 54, so the reference sees the same drop as the on line.} 160 -530 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -390 0 0 {name=RBR w=0.5e-6 l=1.69e-6 model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rppd.sym} 0 -390 0 0 {name=RBR w=0.5e-6 l=3.15e-6 model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 0 -420 0 0 {name=l5 lab=rt}
 C {devices/lab_pin.sym} 0 -360 0 0 {name=l6 lab=rb}
-T {RBR 1 kohm (0.5u/1.69u, 998 ohm simulated) is 4 kohm over 4 units, the base resistance that
-every gain device has per unit, so the reference loses the same base-current drop.} 160 -410 0 0 0.25 0.25 {}
+T {RBR 1.76 kohm (0.5u/3.15u) is 1.76 times the 4 kohm per unit of the gain devices. The extra drop
+carries the base current of every unit on the line into the reference, so it rises with 1/beta as that
+loss does, and more: it also stands in for the gain units' self-heating (Vce 0.3 V above the reference's),
+which is largest where beta is highest. RBR and RBL were set from the unit currents of the core with
+wiring resistance at the four corners.} 160 -410 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -200 -390 0 0 {name=RBL w=0.5e-6 l=36.3e-6 model=rppd body=vss spiceprefix=X b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} -200 -420 0 0 {name=l57 lab=iref}
+C {devices/lab_pin.sym} -200 -360 0 0 {name=l58 lab=vss}
+T {RBL 19 kohm (0.5u/36.3u) bleeds about 2.5% of iref past the reference, the part of the
+unit current that self-heating adds to every gain unit.} -560 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -260 0 0 {name=QR[1:4] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l7 lab=iref}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l8 lab=rb}

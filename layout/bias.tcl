@@ -14,9 +14,6 @@ set width [expr {2 * $centre}]
 # line capacitors
 set height 67.13
 set rail_low [expr {$height - 3}]
-set unit_y 7.8
-set rb_low 3.45
-set rb_high 4.05
 set iref_low 11.9
 set iref_high 12.7
 set pmos_y 14.1
@@ -73,43 +70,94 @@ rect m2 0 $rail_low $width $height
 both m1 0.1 0.4 0.45 [expr {$height - 0.08}]
 both via1 0.15 0.5 0.4 2.5
 
-# place the reference units QR, each with its ballast RER beside the emitter
-set unit_x [list [expr {$centre - 13.6}] [expr {$centre - 4.3}]]
-foreach x $unit_x {
-    twin npn13G2 0 $x $unit_y
-    twin rppd_w4u5_l0u5 90 [expr {$x - 4.86}] [expr {$unit_y + 2.25}]
-
-    # tie the ring sides down to the rail
-    # The kit's npn13G2 ring has no contacts, so the substrate would float.
-    foreach side {-1 1} {
-        set inner [expr {$x + $side * 2.75}]
-        set outer [expr {$x + $side * 3.05}]
-        both psc [expr {min($inner, $outer)}] [expr {$unit_y - 2.6}] \
-            [expr {max($inner, $outer)}] [expr {$unit_y + 3.0}]
-        both m1 [expr {min($inner, $outer)}] 0.4 [expr {max($inner, $outer)}] [expr {$unit_y - 2.6}]
-        both via1 [expr {min($inner, $outer)}] 0.5 [expr {max($inner, $outer)}] 2.5
-    }
-
-    # take the emitter to the ballast and the ballast to the rail
-    both m2 [expr {$x - 4.23}] [expr {$unit_y - 0.5}] [expr {$x - 0.5}] [expr {$unit_y + 0.5}]
-    both via1 [expr {$x - 4.18}] [expr {$unit_y - 0.4}] [expr {$x - 3.98}] [expr {$unit_y + 0.4}]
-    both m1 [expr {$x - 5.29}] 0.4 [expr {$x - 4.99}] [expr {$unit_y}]
-    both via1 [expr {$x - 5.24}] 0.5 [expr {$x - 5.04}] 2.5
-
-    # drop the base to rb and lift the collector to iref
-    both m1 [expr {$x - 0.3}] $rb_low [expr {$x + 0.3}] [expr {$unit_y - 1.1}]
-    both via1 [expr {$x - 0.2}] [expr {$rb_low + 0.1}] [expr {$x + 0.2}] [expr {$rb_high - 0.1}]
-    both m1 [expr {$x - 0.3}] [expr {$unit_y + 1.1}] [expr {$x + 0.3}] $iref_high
-    both via1 [expr {$x - 0.2}] [expr {$iref_low + 0.1}] [expr {$x + 0.2}] [expr {$iref_high - 0.1}]
+# Draw the reference QR as a row of gain units: four units between two
+# dummies at the pitch, ballast, strap and ground landing of the gain cells'
+# first row, so that its emitter returns match theirs.
+set row_v 7.4
+set pitch 5.8
+set slots {}
+for {set k -5} {$k <= 5} {incr k 2} {lappend slots [expr {$centre + $k * $pitch / 2}]}
+proc unit {u v} {
+    put npn13G2 0 $u $v
+    put rppd_w4u5_l0u5 0 [expr {$u - 2.25}] [expr {$v - 4.75}]
+    rect m2 [expr {$u - 0.6}] [expr {$v - 4.12}] [expr {$u + 0.6}] [expr {$v - 0.785}]
+    rect via1 [expr {$u - 0.6}] [expr {$v - 4.12}] [expr {$u + 0.6}] [expr {$v - 3.82}]
+    rect via1 [expr {$u - 2.1}] [expr {$v + 1.06}] [expr {$u + 2.1}] [expr {$v + 1.85}]
 }
-rect m2 [expr {$centre - 14.0}] $rb_low [expr {$centre + 14.0}] $rb_high
+proc dummy {u v} {
+    put npn13G2 0 $u $v
+    put rppd_w4u5_l0u5 0 [expr {$u - 2.25}] [expr {$v - 4.75}]
+    rect m1 [expr {$u - 0.975}] [expr {$v - 3.0}] [expr {$u + 0.975}] [expr {$v + 1.26}]
+    rect m1 [expr {$u - 2.23}] [expr {$v - 4.12}] [expr {$u + 2.23}] [expr {$v - 2.7}]
+}
+set first [lindex $slots 0]
+set last [lindex $slots end]
+dummy $first $row_v
+foreach u [lrange $slots 1 end-1] {unit $u $row_v}
+dummy $last $row_v
 
-# place RBR on the centre line, from rb up to rt
-set rbr_y 6.5
-put rppd_w0u5_l1u69 0 [expr {$centre - 0.25}] $rbr_y
-rect m1 [expr {$centre - 0.23}] $rb_low [expr {$centre + 0.23}] [expr {$rbr_y - 0.13}]
-rect via1 [expr {$centre - 0.15}] [expr {$rb_low + 0.1}] [expr {$centre + 0.15}] [expr {$rb_high - 0.1}]
-rect m1 [expr {$centre - 0.23}] [expr {$rbr_y + 1.82}] [expr {$centre + 0.23}] 12.65
+# tie the rings and land every ballast on the vss rail
+# 2 mA (2.6 mA at fast_hot) over 35 um of Metal1 and a Via1 array
+rect psc [expr {$first - 3.08}] [expr {$row_v - 3.06}] [expr {$last + 3.08}] [expr {$row_v - 2.7}]
+foreach u $slots {
+    foreach side {-2.9 2.9} {
+        set x [expr {$u + $side}]
+        rect m1 [expr {$x - 0.25}] 0.2 [expr {$x + 0.25}] [expr {$row_v - 2.7}]
+    }
+}
+rect m1 [expr {$first - 3.15}] 0.2 [expr {$last + 3.15}] [expr {$row_v - 4.88}]
+rect via1 [expr {$first - 3.1}] 0.25 [expr {$last + 3.1}] 2.75
+
+# run the base bus (rb) and the collector bus (iref) through the rings
+set base_tap [expr {$first + 2.9}]
+rect m1 [expr {$base_tap - 0.5}] [expr {$row_v - 1.9}] [expr {[lindex $slots end-1] + 1.85}] [expr {$row_v - 1.02}]
+set bus_from [expr {[lindex $slots 1] - 2.2}]
+set bus_to [expr {[lindex $slots end-1] + 2.2}]
+rect m1 $bus_from [expr {$row_v + 1.01}] $bus_to [expr {$row_v + 1.9}]
+rect m2 $bus_from [expr {$row_v + 1.0}] $bus_to [expr {$row_v + 2.9}]
+
+# join the collector bus to the iref bus either side of the rt drop
+foreach {x1 x2} [list $bus_from [expr {$centre - 1.5}] [expr {$centre + 1.5}] $bus_to] {
+    rect m2 $x1 [expr {$row_v + 2.9}] $x2 $iref_high
+}
+
+# take rb up on Metal4 to RBR in the centre column
+set rbr_x [expr {$centre - 3.0}]
+set rbr_y 21.0
+set rbr_l 3.15
+put rppd_w0u5_l3u15 0 $rbr_x $rbr_y
+set base_low [expr {$row_v - 1.9}]
+set base_high [expr {$row_v - 1.02}]
+foreach layer {m2 m3} {rect $layer [expr {$base_tap - 0.5}] $base_low [expr {$base_tap + 0.5}] $base_high}
+foreach via {via1 via2 via3} {
+    rect $via [expr {$base_tap - 0.3}] [expr {$base_low + 0.2}] [expr {$base_tap + 0.3}] [expr {$base_high - 0.2}]
+}
+set rb_y [expr {$rbr_y - 0.9}]
+rect m4 [expr {$base_tap - 0.5}] $base_low [expr {$base_tap + 0.5}] [expr {$rb_y + 0.5}]
+rect m4 [expr {$base_tap - 0.5}] [expr {$rb_y - 0.3}] [expr {$rbr_x + 0.65}] [expr {$rb_y + 0.5}]
+rect m1 [expr {$rbr_x + 0.02}] [expr {$rb_y - 0.4}] [expr {$rbr_x + 0.48}] [expr {$rbr_y - 0.13}]
+foreach layer {m2 m3} {rect $layer [expr {$rbr_x - 0.15}] [expr {$rb_y - 0.3}] [expr {$rbr_x + 0.65}] [expr {$rb_y + 0.5}]}
+foreach via {via1 via2 via3} {
+    rect $via [expr {$rbr_x + 0.05}] [expr {$rb_y - 0.1}] [expr {$rbr_x + 0.45}] [expr {$rb_y + 0.3}]
+}
+
+# bring rt from the MTR sources down under the iref bus and up on Metal4
+# to the top of RBR
+set rt_low 10.75
+rect m1 [expr {$centre - 0.23}] $rt_low [expr {$centre + 0.23}] 12.65
+foreach layer {m2 m3} {rect $layer [expr {$centre - 0.4}] $rt_low [expr {$centre + 0.4}] [expr {$rt_low + 0.8}]}
+foreach via {via1 via2 via3} {
+    rect $via [expr {$centre - 0.2}] [expr {$rt_low + 0.2}] [expr {$centre + 0.2}] [expr {$rt_low + 0.6}]
+}
+set rbr_top [expr {$rbr_y + $rbr_l + 0.13}]
+set rt_y [expr {$rbr_top + 0.9}]
+rect m4 [expr {$centre - 0.4}] $rt_low [expr {$centre + 0.4}] [expr {$rt_y + 0.5}]
+rect m4 [expr {$rbr_x - 0.15}] [expr {$rt_y - 0.3}] [expr {$centre + 0.4}] [expr {$rt_y + 0.5}]
+rect m1 [expr {$rbr_x + 0.02}] $rbr_top [expr {$rbr_x + 0.48}] [expr {$rt_y + 0.4}]
+foreach layer {m2 m3} {rect $layer [expr {$rbr_x - 0.15}] [expr {$rt_y - 0.3}] [expr {$rbr_x + 0.65}] [expr {$rt_y + 0.5}]}
+foreach via {via1 via2 via3} {
+    rect $via [expr {$rbr_x + 0.05}] [expr {$rt_y - 0.1}] [expr {$rbr_x + 0.45}] [expr {$rt_y + 0.3}]
+}
 
 # run the iref bus and feed it from its pin
 rect m2 [expr {$centre - 17.4}] $iref_low [expr {$centre + 17.4}] $iref_high
@@ -261,14 +309,55 @@ both m3 [expr {$centre - 21.5}] $rail_low [expr {$centre - 18.5}] $height
 both m3 [expr {$centre - 21.4}] $bar_low [expr {$centre - 20.1}] $rail_low
 both via2 [expr {$centre - 21.3}] [expr {$bar_low + 0.12}] [expr {$centre - 20.2}] [expr {$bar_high - 0.12}]
 
+# place RBL up the centre column, from iref on Metal4 to the vss column
+set rbl_x [expr {$centre + 2.5}]
+set rbl_y 22.0
+set rbl_l 36.3
+put rppd_w0u5_l36u3 0 $rbl_x $rbl_y
+set feed_x [expr {$rbl_x + 0.25}]
+rect m2 [expr {$feed_x - 0.4}] $iref_low [expr {$feed_x + 0.4}] $iref_high
+rect via2 [expr {$feed_x - 0.2}] [expr {$iref_low + 0.2}] [expr {$feed_x + 0.2}] [expr {$iref_high - 0.2}]
+rect via3 [expr {$feed_x - 0.2}] [expr {$iref_low + 0.2}] [expr {$feed_x + 0.2}] [expr {$iref_high - 0.2}]
+rect m3 [expr {$feed_x - 0.4}] $iref_low [expr {$feed_x + 0.4}] $iref_high
+rect m4 [expr {$feed_x - 0.4}] $iref_low [expr {$feed_x + 0.4}] [expr {$rbl_y - 0.2}]
+rect m1 [expr {$rbl_x + 0.02}] [expr {$rbl_y - 1.0}] [expr {$rbl_x + 0.48}] [expr {$rbl_y - 0.13}]
+foreach layer {m2 m3} {
+    rect $layer [expr {$feed_x - 0.4}] [expr {$rbl_y - 1.0}] [expr {$feed_x + 0.4}] [expr {$rbl_y - 0.2}]
+}
+foreach via {via1 via2 via3} {
+    rect $via [expr {$feed_x - 0.2}] [expr {$rbl_y - 0.85}] [expr {$feed_x + 0.2}] [expr {$rbl_y - 0.4}]
+}
+set rbl_top [expr {$rbl_y + $rbl_l + 0.13}]
+rect m1 [expr {$rbl_x + 0.02}] $rbl_top [expr {$rbl_x + 0.48}] [expr {$rbl_top + 0.8}]
+rect m1 [expr {$centre + 0.9}] [expr {$rbl_top + 0.3}] [expr {$rbl_x + 0.48}] [expr {$rbl_top + 0.8}]
+
+# lift the rails to TopMetal1 strips for the core's grid, stacking in the
+# gaps of the Metal3 pins
+rect m6 0 0 $width 3
+rect m6 0 $rail_low $width $height
+set bottom_gaps [list 3 [expr {$centre - 13}] [expr {$centre - 7}] [expr {$centre + 7}] \
+    [expr {$centre + 13}] [expr {$width - 3}]]
+set top_gaps [list 3 [expr {$centre - 22.5}] [expr {$centre - 17.5}] [expr {$centre + 17.5}] \
+    [expr {$centre + 22.5}] [expr {$width - 3}]]
+foreach {gaps y1} [list $bottom_gaps 0 $top_gaps $rail_low] {
+    set y2 [expr {$y1 + 3}]
+    foreach {x1 x2} $gaps {
+        foreach layer {m3 m4 m5} {rect $layer $x1 [expr {$y1 + 0.2}] $x2 [expr {$y2 - 0.2}]}
+        foreach via {via2 via3 via4} {
+            rect $via [expr {$x1 + 0.2}] [expr {$y1 + 0.4}] [expr {$x2 - 0.2}] [expr {$y2 - 0.4}]
+        }
+        rect via5 [expr {$x1 + 0.4}] [expr {$y1 + 0.6}] [expr {$x2 - 0.4}] [expr {$y2 - 0.6}]
+    }
+}
+
 # label the ports
 set pins [list \
     iref m3 [expr {$centre - 11.5}] 0 [expr {$centre - 8.5}] 3 \
     dir m3 [expr {$centre + 8.5}] 0 [expr {$centre + 11.5}] 3 \
     vbf m3 [expr {$centre - 21.5}] [expr {$height - 3}] [expr {$centre - 18.5}] $height \
     vbr m3 [expr {$centre + 18.5}] [expr {$height - 3}] [expr {$centre + 21.5}] $height \
-    vdd m2 0 $rail_low $width $height \
-    vss m2 0 0 $width 3]
+    vdd m6 0 $rail_low $width $height \
+    vss m6 0 0 $width 3]
 set number 1
 foreach {name layer x1 y1 x2 y2} $pins {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -103,12 +103,35 @@ for {set column 0} {$column < $columns} {incr column} {
     rect via2 [expr {$x + 19.2}] [expr {$bus_low + 0.13}] [expr {$x + 26.3}] [expr {$bus_low + 0.33}]
 }
 
+# lift both rails to TopMetal1 strips for the core's grid
+# vss climbs in the gaps between the Metal3 plates, vdd from the plates
+rect m6 0 0 $width 3
+rect m6 0 $rail_low $width $height
+for {set column 0} {$column <= $columns} {incr column} {
+    set x [expr {$first_x + $column * $pitch_x}]
+    set x1 [expr {max($x - 27.4, 1.0)}]
+    set x2 [expr {min($x - 10.5, $width - 1.0)}]
+    if {$x2 - $x1 < 3} continue
+    foreach layer {m3 m4 m5} {rect $layer $x1 0.2 $x2 2.8}
+    rect via2 [expr {$x1 + 0.2}] 0.4 [expr {$x2 - 0.2}] 2.6
+    rect via3 [expr {$x1 + 0.2}] 0.4 [expr {$x2 - 0.2}] 2.6
+    rect via4 [expr {$x1 + 0.2}] 0.4 [expr {$x2 - 0.2}] 2.6
+    rect via5 [expr {$x1 + 0.4}] 0.6 [expr {$x2 - 0.4}] 2.4
+}
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {$first_x + $column * $pitch_x}]
+    foreach layer {m4 m5} {rect $layer [expr {$x - 9.8}] [expr {$rail_low + 0.2}] [expr {$x + 17.8}] [expr {$height - 0.2}]}
+    rect via3 [expr {$x - 9.6}] [expr {$rail_low + 0.4}] [expr {$x + 17.6}] [expr {$height - 0.4}]
+    rect via4 [expr {$x - 9.6}] [expr {$rail_low + 0.4}] [expr {$x + 17.6}] [expr {$height - 0.4}]
+    rect via5 [expr {$x - 9.4}] [expr {$rail_low + 0.6}] [expr {$x + 17.4}] [expr {$height - 0.6}]
+}
+
 # label the ports
 box values 0um ${rail_low}um ${width}um ${height}um
-label vdd c m2
+label vdd c m6
 port make 1
 box values 0um 0um ${width}um 3um
-label vss c m2
+label vss c m6
 port make 2
 
 gds write decap

@@ -30,7 +30,8 @@ PCELLS = {
     # dcblock
     "cmim_35u": ("cmim", {"w": "35u", "l": "35u"}),
     # bias reference resistor and clamps
-    "rppd_w0u5_l1u69": ("rppd", {"w": "0.5u", "l": "1.69u", "b": "0"}),
+    "rppd_w0u5_l3u15": ("rppd", {"w": "0.5u", "l": "3.15u", "b": "0"}),
+    "rppd_w0u5_l36u3": ("rppd", {"w": "0.5u", "l": "36.3u", "b": "0"}),
     "rppd_w4u_l3u5": ("rppd", {"w": "4u", "l": "3.5u", "b": "0"}),
     # decap damping resistor
     "rppd_w60u_l0u5": ("rppd", {"w": "60u", "l": "0.5u", "b": "0"}),
