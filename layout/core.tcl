@@ -7,9 +7,10 @@ foreach leaf {term dcblock bdcell boost bias decap} {
 load core
 
 # Stage A is drawn left of the axis x = 0 and stage B is its mirror image.
-# Three bands: band B holds the bias cell and the inner-line terminations,
-# band M the DC blocks, the distributed cells and the boost, band T the
-# decap and the outer-line terminations.
+# Band B holds the bias cell and the inner-line terminations, band M the DC
+# blocks, the distributed cells and the boost, band T the decap and the
+# outer-line terminations. Every inductor node leaves on a TopMetal2 riser
+# that keeps clear of the termination MIMs.
 proc extent {cell} {
     load $cell
     select top cell
@@ -21,27 +22,38 @@ foreach leaf {term dcblock bdcell boost bias decap} {
     lassign [extent $leaf] width($leaf) height($leaf)
 }
 set gap 6.0
-set band_gap 12.0
+set gap_low 12.0
+set gap_high 14.0
 set margin 10.0
-set wire 4.0
+set edge 8.0
+set riser 6.0
 
 # band origins
 set y_b $margin
-set y_m [expr {$y_b + max($height(bias), $height(term)) + $band_gap}]
-set y_t [expr {$y_m + max($height(bdcell), $height(boost), $height(dcblock)) + $band_gap}]
+set y_m [expr {$y_b + max($height(bias), $height(term)) + $gap_low}]
+set h_m [expr {max($height(bdcell), $height(boost), $height(dcblock))}]
+set y_t [expr {$y_m + $h_m + $gap_high}]
 set y_top [expr {$y_t + max($height(term), $height(decap)) + $margin}]
 
-# cell origins, left half
+# cell origins and riser columns, left half
 set x_bias [expr {-$width(bias) / 2}]
 set x_boost [expr {-$width(boost) / 2}]
 set x_decap [expr {-$width(decap) / 2}]
 set x_a2 [expr {$x_boost - $gap - $width(bdcell)}]
 set x_a1 [expr {$x_a2 - $gap - $width(bdcell)}]
-set x_tia [expr {$x_bias - $gap - $width(term)}]
-set x_toa [expr {$x_decap - $gap - $width(term)}]
 set x_dca [expr {$x_a1 - $gap - $width(dcblock)}]
-set x_left [expr {min($x_a1, $x_tia, $x_dca) - $gap - $wire}]
-set y_dca $y_m
+set x_oa0 [expr {$x_dca + $width(dcblock) / 2}]
+set x_oa1 [expr {$x_a1 + $width(bdcell) / 2}]
+set x_oa2 [expr {$x_a2 + $width(bdcell) / 2}]
+set x_x [expr {$x_boost + $width(boost) / 4}]
+set column_oa1 [expr {$x_oa2 - 9}]
+set column_oa0 [expr {$x_oa2 - 18}]
+set x_toa [expr {$column_oa0 - $riser / 2 - 2.5 - $width(term)}]
+set x_tia [expr {$column_oa1 - $riser / 2 - 4.5 - $width(term)}]
+set x_oa3 [expr {$x_toa + $width(term) / 2}]
+set x_ia0 [expr {$x_tia + $width(term) / 2}]
+set x_left [expr {min($x_dca, $x_toa, $x_tia) - $gap - $edge}]
+set x_right [expr {-$x_left}]
 
 # paint a rectangle and its mirror image about the axis
 proc both {layer x1 y1 x2 y2} {
@@ -53,10 +65,11 @@ proc both {layer x1 y1 x2 y2} {
 
 # place a cell on the axis, or a cell at its lower-left corner and its
 # mirror image
-proc centre {cell y} {
+proc centre {cell y {flip ""}} {
     global width
     box values [expr {-$width($cell) / 2}]um ${y}um [expr {-$width($cell) / 2}]um ${y}um
     getcell $cell child 0 0
+    if {$flip ne ""} {upsidedown}
     select clear
 }
 proc place {cell x y {flip ""}} {
@@ -71,33 +84,23 @@ proc place {cell x y {flip ""}} {
     }
 }
 
-# stack vias from Metal3 up to TopMetal2 over a square centred at x, y
-proc stack {x y} {
-    global wire
-    set half [expr {$wire / 2}]
-    set x1 [expr {$x - $half}]
-    set x2 [expr {$x + $half}]
-    set y1 [expr {$y - $half}]
-    set y2 [expr {$y + $half}]
-    foreach layer {m3 m4 m5 m6 m7} {
-        both $layer $x1 $y1 $x2 $y2
-    }
-    set x1 [expr {$x1 + 0.4}]
-    set x2 [expr {$x2 - 0.4}]
-    set y1 [expr {$y1 + 0.4}]
-    set y2 [expr {$y2 - 0.4}]
-    foreach cut {via3 via4 via5 via6} {
-        both $cut $x1 $y1 $x2 $y2
+# stack vias from Metal3 up to a top metal over a box
+# TopVia1 needs 0.42 um of TopMetal1 round its cut and TopVia2 0.5 um, so
+# the cuts sit 0.4 um inside the metals.
+proc stack {x1 y1 x2 y2 {top m7}} {
+    set layers [dict get {m6 {m3 m4 m5 m6} m7 {m3 m4 m5 m6 m7}} $top]
+    set cuts [dict get {m6 {via3 via4 via5} m7 {via3 via4 via5 via6}} $top]
+    foreach layer $layers {both $layer $x1 $y1 $x2 $y2}
+    foreach cut $cuts {
+        both $cut [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
     }
 }
 
-# run an RF pin of a cell to a TopMetal2 wire at the core edge
-proc riser {x y_pin y_stack y_edge} {
-    global wire
-    set half [expr {$wire / 2}]
-    both m3 [expr {$x - 1.5}] [expr {min($y_pin, $y_stack)}] [expr {$x + 1.5}] [expr {max($y_pin, $y_stack)}]
-    stack $x $y_stack
-    both m7 [expr {$x - $half}] [expr {min($y_stack, $y_edge)}] [expr {$x + $half}] [expr {max($y_stack, $y_edge)}]
+# join a TopMetal1 strip to the TopMetal2 above it over a box
+proc topvia {x1 y1 x2 y2} {
+    both m6 $x1 $y1 $x2 $y2
+    both m7 $x1 $y1 $x2 $y2
+    both via6 $x1 $y1 $x2 $y2
 }
 
 # place the leaves
@@ -106,35 +109,66 @@ place term $x_tia $y_b flip
 place bdcell $x_a1 $y_m
 place bdcell $x_a2 $y_m
 centre boost $y_m
+place dcblock $x_dca $y_m
 place term $x_toa $y_t
 centre decap $y_t
-place dcblock $x_dca $y_dca
 
-# outer line taps to the top edge
-set above_m [expr {$y_t - $band_gap / 2}]
-set x_oa0 [expr {$x_dca + $width(dcblock) / 2}]
-set x_oa1 [expr {$x_a1 + $width(bdcell) / 2}]
-set x_oa2 [expr {$x_a2 + $width(bdcell) / 2}]
-set x_oa3 [expr {$x_toa + $width(term) / 2}]
-set top_stack [expr {$y_top - $margin / 2}]
-riser $x_oa0 [expr {$y_dca + $height(dcblock)}] $above_m $y_top
-riser $x_oa1 [expr {$y_m + $height(bdcell)}] $above_m $y_top
-riser $x_oa2 [expr {$y_m + $height(bdcell)}] $above_m $y_top
-riser $x_oa3 [expr {$y_t + $height(term)}] $top_stack $y_top
+# Inner risers: each inner tap drops on Metal3 into the gap below band M,
+# where a stack lifts it. ia1 runs on TopMetal1 to its column beside ia2,
+# so that neither crosses the inner-line termination.
+set jog_low [expr {$y_m - $gap_low + 2.5}]
+set jog_high [expr {$y_m - 2.5}]
+set half [expr {$riser / 2}]
+foreach x [list $x_oa1 $x_oa2 $x_x] {
+    both m3 [expr {$x - 1.5}] $jog_low [expr {$x + 1.5}] [expr {$y_m + 1}]
+}
+stack [expr {$x_oa1 - $half}] $jog_low [expr {$x_oa1 + $half}] $jog_high m6
+both m6 [expr {$x_oa1 - $half}] $jog_low [expr {$column_oa1 + $half}] $jog_high
+topvia [expr {$column_oa1 - $half}] $jog_low [expr {$column_oa1 + $half}] $jog_high
+foreach x [list $x_oa2 $x_x] {
+    stack [expr {$x - $half}] $jog_low [expr {$x + $half}] $jog_high
+}
+foreach x [list $column_oa1 $x_oa2 $x_x] {
+    both m7 [expr {$x - $half}] 0 [expr {$x + $half}] $jog_high
+}
 
-# inner line taps and the boost ends to the bottom edge
-set below_m [expr {$y_m - $band_gap / 2}]
-set x_ia0 [expr {$x_tia + $width(term) / 2}]
-set x_ia1 $x_oa1
-set x_ia2 $x_oa2
-set x_x [expr {$x_boost + $width(boost) / 4}]
-riser $x_ia0 $y_b [expr {$margin / 2}] 0
-riser $x_ia1 $y_m $below_m 0
-riser $x_ia2 $y_m $below_m 0
-riser $x_x $y_m $below_m 0
+# ia0 leaves the flipped termination's line pin straight down
+both m3 [expr {$x_ia0 - 1.5}] [expr {$margin / 2 - $half}] [expr {$x_ia0 + 1.5}] [expr {$y_b + 1}]
+stack [expr {$x_ia0 - $half}] [expr {$margin / 2 - $half}] [expr {$x_ia0 + $half}] [expr {$margin / 2 + $half}]
+both m7 [expr {$x_ia0 - $half}] 0 [expr {$x_ia0 + $half}] [expr {$margin / 2 + $half}]
+
+# Outer risers: oa2 rises straight, oa1 runs on TopMetal1 above the
+# distributed cells and oa0 above the boost's top, each to its column over
+# the decap's end, clear of the outer-line termination.
+set top_bd [expr {$y_m + $height(bdcell)}]
+set top_dc [expr {$y_m + $height(dcblock)}]
+set jog1_low [expr {$top_bd + 3}]
+set jog1_high [expr {$jog1_low + 10}]
+set jog0_low [expr {$y_m + $h_m + 1.5}]
+set jog0_high [expr {$y_t - 2.5}]
+foreach x [list $x_oa1 $x_oa2] {
+    both m3 [expr {$x - 1.5}] [expr {$top_bd - 1}] [expr {$x + 1.5}] $jog1_high
+}
+both m3 [expr {$x_oa0 - 1.5}] [expr {$top_dc - 1}] [expr {$x_oa0 + 1.5}] $jog0_high
+stack [expr {$x_oa2 - $half}] $jog1_low [expr {$x_oa2 + $half}] $jog1_high
+stack [expr {$x_oa1 - $half}] $jog1_low [expr {$x_oa1 + $half}] $jog1_high m6
+both m6 [expr {$x_oa1 - $half}] $jog1_low [expr {$column_oa1 + $half}] $jog1_high
+topvia [expr {$column_oa1 - $half}] $jog1_low [expr {$column_oa1 + $half}] $jog1_high
+stack [expr {$x_oa0 - $half}] [expr {$top_dc + 1}] [expr {$x_oa0 + $half}] $jog0_high m6
+both m6 [expr {$x_oa0 - $half}] $jog0_low [expr {$column_oa0 + $half}] $jog0_high
+topvia [expr {$column_oa0 - $half}] $jog0_low [expr {$column_oa0 + $half}] $jog0_high
+both m7 [expr {$x_oa2 - $half}] $jog1_low [expr {$x_oa2 + $half}] $y_top
+both m7 [expr {$column_oa1 - $half}] $jog1_low [expr {$column_oa1 + $half}] $y_top
+both m7 [expr {$column_oa0 - $half}] $jog0_low [expr {$column_oa0 + $half}] $y_top
+
+# oa3 leaves the termination's line pin straight up
+set top_t [expr {$y_t + $height(term)}]
+both m3 [expr {$x_oa3 - 1.5}] [expr {$top_t - 1}] [expr {$x_oa3 + 1.5}] [expr {$top_t + $riser + 1}]
+stack [expr {$x_oa3 - $half}] [expr {$top_t + 1}] [expr {$x_oa3 + $half}] [expr {$top_t + $riser + 1}]
+both m7 [expr {$x_oa3 - $half}] [expr {$top_t + 1}] [expr {$x_oa3 + $half}] $y_top
 
 # RF ports: the DC block pads out to the side edges on Metal3
-set y_rfa [expr {$y_dca + $height(dcblock) / 2}]
+set y_rfa [expr {$y_m + $height(dcblock) / 2}]
 both m3 $x_left [expr {$y_rfa - 1.5}] $x_dca [expr {$y_rfa + 1.5}]
 
 # bias lines: strips between the band M cells, and each line from the
@@ -154,42 +188,82 @@ both via2 [expr {$x_feed - 1.3}] [expr {$y_jog - 0.8}] [expr {$x_feed + 1.3}] [e
 both m3 [expr {$x_feed - 1.5}] [expr {$y_jog - 1}] [expr {$x_feed + 1.5}] [expr {$y_m + 8}]
 both via3 [expr {$x_feed - 1.3}] [expr {$y_m + 6.2}] [expr {$x_feed + 1.3}] [expr {$y_m + 7.8}]
 
-# vss: band rails joined across the gaps, a rail along the bottom edge and
-# straps up both side edges
-set x_right [expr {-$x_left}]
-box values ${x_left}um [expr {$y_b - 4}]um ${x_right}um ${y_b}um
-paint m2
-box values ${x_left}um ${y_m}um ${x_right}um [expr {$y_m + 3}]um
-paint m2
-both m2 $x_left $y_t [expr {-$width(decap) / 2 + 3}] [expr {$y_t + 3}]
-both m2 $x_left [expr {$y_b - 4}] [expr {$x_left + $wire}] [expr {$y_t + 3}]
-both m2 $x_tia [expr {$y_b + $height(term) - 3}] [expr {$x_tia + $width(term)}] [expr {$y_m + 3}]
-
-# vdd: a TopMetal2 spine on the axis from the bias cell to the top edge,
-# dropped onto the bias and decap rails
-set y_bias_rail [expr {$y_b + $height(bias) - 1.5}]
-set y_decap_rail [expr {$y_t + $height(decap) - 1.5}]
-box values -2um [expr {$y_bias_rail - 1.5}]um 2um [expr {$y_jog + 3}]um
-paint m2
-box values -2um [expr {$y_decap_rail - 1.5}]um 2um $top_stack
-paint m2
-foreach y [list [expr {$y_jog + 3}] $top_stack] {
-    box values -2um [expr {$y - 2}]um 2um [expr {$y + 2}]um
-    paint m2
-    paint m3
-    paint m4
-    paint m5
-    paint m6
-    paint m7
-    box values -1.6um [expr {$y - 1.6}]um 1.6um [expr {$y + 1.6}]um
-    paint via2
-    paint via3
-    paint via4
-    paint via5
-    paint via6
+# Ground grid. Every leaf lands its vss on a TopMetal1 strip, which TopVia2
+# joins to TopMetal2 straps. Straps are at most 26 um wide, so that no
+# TopMetal2 needs a slit (30 um).
+# Band M: one strap along the bottom of the gain cells carries their 12 to
+# 20 mA of emitter current to the straps of bands B and T.
+set bar_high [expr {$y_m + 26}]
+set x_bar [expr {$x_a1 - 3}]
+both m7 $x_bar $y_m 0 $bar_high
+foreach x [list $x_a1 $x_a2] {
+    topvia [expr {$x + 0.5}] $y_m [expr {$x + $width(bdcell) - 0.5}] [expr {$y_m + 3}]
 }
-box values -2um [expr {$y_jog + 1}]um 2um ${y_top}um
-paint m7
+topvia [expr {$x_boost + 0.5}] $y_m -0.5 [expr {$y_m + 3}]
+
+# The reference's ground: one 20 um strap from the bias cell's vss strip up
+# to the band M strap under the boost. Nothing else returns through it, so
+# the reference sees the ground of the gain units.
+both m7 -10 $y_b 0 $y_m
+topvia -10 $y_b 0 [expr {$y_b + 3}]
+
+# Band B: straps from band M down over the inner-line termination to the
+# bottom edge, each 26 um or less and clear of ia0 and the ia columns
+set tia_rail [expr {$y_b + $height(term) - 3}]
+set strap_right [expr {$column_oa1 - $half - 4.5}]
+set straps [list [expr {$x_tia + 2}] [expr {$x_tia + 28}] \
+    [expr {$x_tia + 31}] [expr {$x_ia0 - $half - 3}] \
+    [expr {$x_ia0 + $half + 3}] [expr {$x_ia0 + $half + 29}] \
+    [expr {$x_ia0 + $half + 32}] $strap_right]
+foreach {x1 x2} $straps {
+    if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
+    both m7 $x1 0 $x2 $y_m
+    topvia $x1 $tia_rail $x2 [expr {$tia_rail + 3}]
+}
+
+# the left and right edges, joined to band M below the DC block
+both m7 $x_left 0 [expr {$x_left + $edge}] $y_top
+both m7 $x_left [expr {$y_m - 8}] $x_bar $y_m
+
+# Band T: straps up over the outer-line termination to the top edge, clear
+# of the riser columns and oa3. Over the DC block they start above it, to
+# keep vss off the rfa plate, and a link above the DC block joins them.
+set toa_rail $y_t
+set link_low [expr {$top_dc + 1}]
+set columns_left [expr {$column_oa0 - $half - 3}]
+set straps [list [expr {$x_toa + 2}] [expr {$x_toa + 28}] \
+    [expr {$x_toa + 31}] [expr {$x_oa3 - $half - 3}] \
+    [expr {$x_oa3 + $half + 3}] [expr {$x_oa3 + $half + 29}] \
+    [expr {$x_oa3 + $half + 32}] $columns_left]
+foreach {x1 x2} $straps {
+    if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
+    set y1 [expr {$x1 < $x_dca + $width(dcblock) + 2 ? $link_low : $bar_high - 1}]
+    both m7 $x1 $y1 $x2 $y_top
+    topvia $x1 $toa_rail $x2 [expr {$toa_rail + 3}]
+}
+both m7 $x_left $link_low $columns_left [expr {$link_low + 6}]
+
+# over the decap the vss straps stop short of its vdd strip
+set decap_top [expr {$y_t + $height(decap)}]
+set x_inner [expr {$x_oa2 + $half + 3}]
+foreach {x1 x2} [list $x_inner [expr {$x_inner + 26}] [expr {$x_inner + 29}] -1.5] {
+    if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
+    both m7 $x1 $bar_high $x2 [expr {$decap_top - 6}]
+    topvia $x1 $y_t $x2 [expr {$y_t + 3}]
+}
+
+# vdd: straps from the decap's top strip to the top edge, and from the
+# bias cell's top strip down to the bottom edge beside the x riser
+foreach {x1 x2} [list $x_inner [expr {$x_inner + 26}] [expr {$x_inner + 29}] -1.5] {
+    if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
+    both m7 $x1 [expr {$decap_top - 3.5}] $x2 $y_top
+    topvia $x1 [expr {$decap_top - 3}] $x2 $decap_top
+}
+set bias_top [expr {$y_b + $height(bias)}]
+set vdd_x1 [expr {$x_x - $half - 26 - 5}]
+set vdd_x2 [expr {$x_x - $half - 5}]
+both m7 $vdd_x1 0 $vdd_x2 $bias_top
+topvia $vdd_x1 [expr {$bias_top - 3}] $vdd_x2 $bias_top
 
 # label the ports in the order of the core's subcircuit
 proc pin {name layer x1 y1 x2 y2 number} {
@@ -199,33 +273,39 @@ proc pin {name layer x1 y1 x2 y2 number} {
     port make $number
 }
 proc top_pin {name x number} {
-    global y_top
-    pin $name m7 [expr {$x - 2}] [expr {$y_top - 2}] [expr {$x + 2}] $y_top $number
+    global y_top riser
+    pin $name m7 [expr {$x - $riser / 2}] [expr {$y_top - 2}] [expr {$x + $riser / 2}] $y_top $number
 }
 proc bottom_pin {name x number} {
-    pin $name m7 [expr {$x - 2}] 0 [expr {$x + 2}] 2 $number
+    global riser
+    pin $name m7 [expr {$x - $riser / 2}] 0 [expr {$x + $riser / 2}] 2 $number
 }
 pin rfa m3 $x_left [expr {$y_rfa - 1.5}] [expr {$x_left + 3}] [expr {$y_rfa + 1.5}] 1
 pin rfb m3 [expr {$x_right - 3}] [expr {$y_rfa - 1.5}] $x_right [expr {$y_rfa + 1.5}] 2
 both m3 -11.5 0 -8.5 [expr {$y_b + 1}]
 pin dir m3 8.5 0 11.5 3 3
 pin iref m3 -11.5 0 -8.5 3 4
-pin vdd m7 -2 [expr {$y_top - 2}] 2 $y_top 5
-pin vss m2 -2 [expr {$y_b - 4}] 2 [expr {$y_b - 1}] 6
+pin vdd m7 $vdd_x1 0 $vdd_x2 2 5
+pin vdd m7 [expr {-$vdd_x2}] 0 [expr {-$vdd_x1}] 2 5
+pin vdd m7 $x_inner [expr {$y_top - 2}] [expr {$x_inner + 26}] $y_top 5
+pin vss m7 $x_left [expr {$y_m - 8}] [expr {$x_left + $edge}] $y_m 6
+pin vss m7 [expr {$x_right - $edge}] [expr {$y_m - 8}] $x_right $y_m 6
+pin vss m7 [expr {$x_tia + 2}] 0 [expr {$x_tia + 28}] 2 6
+pin vss m7 [expr {$x_toa + 2}] [expr {$y_top - 2}] [expr {$x_toa + 28}] $y_top 6
 set number 7
-foreach {name x} [list oa0 $x_oa0 oa1 $x_oa1 oa2 $x_oa2 oa3 $x_oa3] {
+foreach {name x} [list oa0 $column_oa0 oa1 $column_oa1 oa2 $x_oa2 oa3 $x_oa3] {
     top_pin $name $x $number
     incr number
 }
-foreach {name x} [list ia0 $x_ia0 ia1 $x_ia1 ia2 $x_ia2 x $x_x] {
+foreach {name x} [list ia0 $x_ia0 ia1 $column_oa1 ia2 $x_oa2 x $x_x] {
     bottom_pin $name $x $number
     incr number
 }
-foreach {name x} [list y $x_x ib2 $x_ia2 ib1 $x_ia1 ib0 $x_ia0] {
+foreach {name x} [list y $x_x ib2 $x_oa2 ib1 $column_oa1 ib0 $x_ia0] {
     bottom_pin $name [expr {-$x}] $number
     incr number
 }
-foreach {name x} [list ob3 $x_oa3 ob2 $x_oa2 ob1 $x_oa1 ob0 $x_oa0] {
+foreach {name x} [list ob3 $x_oa3 ob2 $x_oa2 ob1 $column_oa1 ob0 $column_oa0] {
     top_pin $name [expr {-$x}] $number
     incr number
 }
