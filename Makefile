@@ -129,6 +129,12 @@ rows:
 	python3 -m meas.rows signoff/cauda.toml build/signoff/cauda/spec/values.csv \
 	  "signoff run signoff/cauda.toml" doc/rows.inc
 
+# Extract the core with wiring resistance and print each inductor node's
+# riser resistance, pin to the devices it feeds
+risers: setup netlist layout
+	signoff extract signoff/core.toml core
+	python3 layout/risers.py build/extracted/core.spice
+
 # Unit tests, then every sign-off configuration in full
 test: setup netlist layout model
 	python3 -m pytest -q tests
@@ -145,4 +151,4 @@ clean:
 	rm -rf build
 
 
-.PHONY: all setup netlist layout model picture sim sweep model-table rows compare crossings touchstone plots test check clean
+.PHONY: all setup netlist layout model picture sim sweep model-table rows compare crossings touchstone plots risers test check clean
