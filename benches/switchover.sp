@@ -16,11 +16,17 @@ Rsb srcb rfb 50
 * and the sparse solver takes several times as long on this transient.
 .options klu
 
+* Hold the step at 8 ps, 12.5 points a period of the 10 GHz tone, by raising
+* trtol: at reltol 1e-4 the truncation estimate alone cuts it to 4 ps and
+* doubles the run time. Against 2 ps steps at typical, every window level
+* within 3 dB of its final value moved by less than 0.03 dB.
+.options trtol=100
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(dir) v(rfa) v(rfb) v(vdd) v(vsup) v(xdut.oa1) v(xdut.oa2) v(xdut.ia1) v(xdut.ia2) v(xdut.x) v(xdut.y) v(xdut.ib2) v(xdut.ib1) v(xdut.ob2) v(xdut.ob1)
-tran 2p 205n 0 2p
+tran 8p 205n 0 8p
 
 * record
 let vnom = v(vsup)[0]

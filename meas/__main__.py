@@ -7,7 +7,7 @@ import sys
 
 from .common import MeasError
 
-BENCHES = ("sparam", "match", "function", "compress", "noise", "switchover", "units")
+BENCHES = ("sparam", "match", "function", "compress", "overdrive", "noise", "switchover", "units")
 
 
 def main(argv=None):
