@@ -5,19 +5,22 @@ gds read devices.gds
 load boost -silent
 
 # Geometry in microns. Columns abut on pSD (rings 0.4 apart). Rows come in
-# pairs, the upper row flipped, around a shared channel of row trunks; the
-# wider centre gap holds the trunk twists.
+# pairs around a shared channel of row trunks, each device with its base
+# towards the channel and its ballast away from it; the wider centre gap
+# holds the trunk twists and the base links between pairs.
 set pitch 6.7
 set edge 4.2
 set mid [expr {$edge + 4.5*$pitch + 0.3}]
 set width [expr {2*$mid}]
 set pinx [expr {$width/4}]
-set rows {15.5 26.1 36.9 47.5}
+set rows {15.95 25.65 39.35 49.05}
+set height [expr {[lindex $rows 3] + 6.95}]
+set strip 4.0
 
-# Trunk via rows above the lower row's centre: x and y run in Metal3 with
+# Trunk tracks above the lower row's centre: x and y run in Metal3 with
 # bf and br under them in Metal1
-set lower 4.2
-set upper 6.4
+set lower 3.75
+set upper 5.95
 
 proc snap {value} {
     return [expr {round($value*200)/200.0}]
@@ -44,51 +47,69 @@ proc place {cell x y {orientation ""}} {
     }
 }
 
-# Unit-local rectangle: x mirrored by side (base towards the cell edge),
+# Unit-local rectangle: x mirrored by side (collector towards the cell edge),
 # y by flip (-1 in the upper row of a pair)
 proc local {layer xc yc side flip x1 y1 x2 y2} {
     rect $layer [expr {$xc+$side*$x1}] [expr {$yc+$flip*$y1}] \
         [expr {$xc+$side*$x2}] [expr {$yc+$flip*$y2}]
 }
 
-# Device, its ballast below the emitter, and the ring tied to the vss strip
+# Device turned base up (towards the channel), its ballast below the
+# emitter, and the ring tied down to the ballast's vss contact row
 proc device {xc yc side flip} {
-    set orientation [dict get {1,1 "" -1,1 h 1,-1 v -1,-1 180} $side,$flip]
+    set orientation [dict get {1,1 v -1,1 180 1,-1 "" -1,-1 h} $side,$flip]
     place npn13G2 $xc $yc $orientation
-    place rppd_w4u5_l0u5 [expr {$xc-2.25}] [expr {$yc - $flip*4.6 - ($flip < 0 ? 0.5 : 0)}]
+    place rppd_w4u5_l0u5 [expr {$xc-2.25}] [expr {$yc - $flip*5.05 - ($flip < 0 ? 0.5 : 0)}]
 
-    local psc $xc $yc $side $flip -3.0 -3.04 3.0 -2.72
-    local m1 $xc $yc $side $flip -3.15 -3.13 3.15 -2.63
-    local m1 $xc $yc $side $flip -3.15 -4.6 -2.65 -2.63
-    local m1 $xc $yc $side $flip 2.65 -4.6 3.15 -2.63
+    local psc $xc $yc $side $flip -3.0 -3.49 3.0 -3.17
+    local m1 $xc $yc $side $flip -3.15 -3.58 3.15 -3.08
+    local m1 $xc $yc $side $flip -3.15 -5.48 -2.65 -3.08
+    local m1 $xc $yc $side $flip 2.65 -5.48 3.15 -3.08
 }
 
-# Active unit: emitter to its own ballast, base and collector brought out
-# to Metal2 pads facing the channel
+# Active unit: emitter to its own ballast, base up to a short Metal2
+# column across the channel, collector out to a column beside the device
 proc unit {xc yc side flip} {
     device $xc $yc $side $flip
 
     # join emitter to ballast
-    local m2 $xc $yc $side $flip -0.5 -3.9 0.5 -0.785
-    local m2 $xc $yc $side $flip -2.2 -4.02 2.2 -3.62
-    local via1 $xc $yc $side $flip -2.05 -3.92 2.05 -3.72
+    local m2 $xc $yc $side $flip -0.5 -4.35 0.5 -0.77
+    local m2 $xc $yc $side $flip -2.2 -4.47 2.2 -4.07
+    local via1 $xc $yc $side $flip -2.05 -4.37 2.05 -4.17
 
     # bring out the base
-    local m1 $xc $yc $side $flip -0.975 -1.26 -2.2 -1.02
-    local m1 $xc $yc $side $flip -2.45 -1.4 -1.95 -0.9
-    local via1 $xc $yc $side $flip -2.3 -1.25 -2.1 -1.05
+    local m1 $xc $yc $side $flip -0.3 1.02 0.3 1.9
+    local via1 $xc $yc $side $flip -0.1 1.6 0.1 1.8
 
     # bring out the collector
-    local m1 $xc $yc $side $flip -0.6 1.01 0.6 2.4
-    local via1 $xc $yc $side $flip -0.305 1.9 0.305 2.1
+    local m1 $xc $yc $side $flip -0.925 -1.85 -2.6 -1.01
+    local via1 $xc $yc $side $flip -2.505 -1.76 -1.895 -1.15
 }
 
 # Shorted dummy: base, emitter and collector joined in Metal1, emitter pad
 # and ballast on the vss column
 proc dummy {xc yc side flip} {
     device $xc $yc $side $flip
-    local m1 $xc $yc $side $flip -0.35 -1.26 0.35 1.25
-    local via1 $xc $yc $side $flip -0.8 -3.92 0.8 -3.72
+    local m1 $xc $yc $side $flip -0.35 -1.25 0.35 1.26
+    local via1 $xc $yc $side $flip -0.8 -4.37 0.8 -4.17
+}
+
+# Paint metals over a box and their vias inset for the endcap enclosure
+proc sheet {layers vias x1 y1 x2 y2} {
+    lassign [list [expr {min($x1,$x2)}] [expr {max($x1,$x2)}]] x1 x2
+    foreach layer $layers {rect $layer $x1 $y1 $x2 $y2}
+    foreach via $vias {
+        rect $via [expr {$x1+0.06}] [expr {$y1+0.06}] [expr {$x2-0.06}] [expr {$y2-0.06}]
+    }
+}
+
+# Stack vias over one box, each metal padded by margin
+proc stack {x1 y1 x2 y2 layers vias {margin 0.1}} {
+    lassign [list [expr {min($x1,$x2)}] [expr {max($x1,$x2)}]] x1 x2
+    foreach layer $layers {
+        rect $layer [expr {$x1-$margin}] [expr {$y1-$margin}] [expr {$x2+$margin}] [expr {$y2+$margin}]
+    }
+    foreach via $vias {rect $via $x1 $y1 $x2 $y2}
 }
 
 # Unit array: the two rows of a pair hold the same device in each column,
@@ -99,6 +120,7 @@ foreach pair {0 1} {
     set y1 [lindex $rows [expr {2*$pair+1}]]
     set low [expr {$y0+$lower}]
     set high [expr {$y0+$upper}]
+    foreach list {bf_left bf_right br_left br_right x_left x_right y_left y_right} {set $list {}}
 
     foreach side {1 -1} {
         dummy [at $side $edge] $y0 $side 1
@@ -118,120 +140,201 @@ foreach pair {0 1} {
                 set collector $low
                 set base $high
             }
+            set xcol [expr {$xc - $side*2.2}]
+            set half [expr {$side > 0 ? "left" : "right"}]
+            if {$forward} {
+                lappend bf_$half $xc
+                lappend y_$half $xcol
+            } else {
+                lappend br_$half $xc
+                lappend x_$half $xcol
+            }
 
             # run collector and base columns across the channel
-            set xbase [expr {$xc - $side*2.2}]
-            rect m2 [expr {$xc-0.4}] [expr {$y0+1.8}] [expr {$xc+0.4}] [expr {$y1-1.8}]
-            rect via2 [expr {$xc-0.305}] [expr {$collector-0.1}] [expr {$xc+0.305}] [expr {$collector+0.1}]
-            rect m2 [expr {$xbase-0.25}] [expr {$y0-1.4}] [expr {$xbase+0.25}] [expr {$y1+1.4}]
-            rect via1 [expr {$xbase-0.1}] [expr {$base-0.1}] [expr {$xbase+0.1}] [expr {$base+0.1}]
+            rect m2 [expr {$xcol-0.4}] [expr {$y0-1.9}] [expr {$xcol+0.4}] [expr {$y1+1.9}]
+            rect via2 [expr {$xcol-0.305}] [expr {$collector-0.305}] [expr {$xcol+0.305}] [expr {$collector+0.305}]
+            rect m2 [expr {$xc-0.15}] [expr {$y0+1.5}] [expr {$xc+0.15}] [expr {$y1-1.5}]
+            rect via1 [expr {$xc-0.1}] [expr {$base-0.1}] [expr {$xc+0.1}] [expr {$base+0.1}]
         }
     }
 
-    # left half: x over bf (lower), y over br (upper)
-    rect m3 1.2 [expr {$low-0.4}] [expr {$mid-2.0}] [expr {$low+0.4}]
-    rect m1 0.5 [expr {$low-0.15}] [expr {$mid+1.7}] [expr {$low+0.15}]
-    rect m3 [expr {$edge+$pitch-0.9}] [expr {$high-0.4}] [expr {$mid-1.1}] [expr {$high+0.4}]
-    rect m1 [expr {$edge+$pitch-2.6}] [expr {$high-0.15}] [expr {$mid+0.8}] [expr {$high+0.15}]
+    # base trunks from the outermost column of each net to the twist
+    rect m1 [expr {[tcl::mathfunc::min {*}$bf_left]-0.25}] [expr {$low-0.13}] [expr {$mid+0.13}] [expr {$low+0.13}]
+    rect m1 [expr {$mid-0.13}] [expr {$high-0.13}] [expr {[tcl::mathfunc::max {*}$bf_right]+0.25}] [expr {$high+0.13}]
+    rect m1 [expr {[tcl::mathfunc::min {*}$br_left]-0.25}] [expr {$high-0.13}] [expr {$mid-0.35}] [expr {$high+0.13}]
+    rect m1 [expr {$mid+0.35}] [expr {$low-0.13}] [expr {[tcl::mathfunc::max {*}$br_right]+0.25}] [expr {$low+0.13}]
 
-    # right half: y over br (lower), x over bf (upper)
-    rect m3 [at -1 1.2] [expr {$low-0.4}] [expr {$mid-1.7}] [expr {$low+0.4}]
-    rect m1 [at -1 0.5] [expr {$low-0.15}] [expr {$mid+2.0}] [expr {$low+0.15}]
-    rect m3 [at -1 [expr {$edge+$pitch-0.9}]] [expr {$high-0.4}] [expr {$mid-0.8}] [expr {$high+0.4}]
-    rect m1 [at -1 [expr {$edge+$pitch-2.6}]] [expr {$high-0.15}] [expr {$mid+1.1}] [expr {$high+0.15}]
+    # collector trunks: x from the left edge column, y to the right one
+    rect m3 1.2 [expr {$low-0.4}] [expr {$mid-1.0}] [expr {$low+0.4}]
+    rect m3 [expr {$mid-1.6}] [expr {$low-0.4}] [expr {$mid-1.0}] [expr {$low+0.4}]
+    rect m3 [expr {$mid+1.0}] [expr {$high-0.4}] [expr {[tcl::mathfunc::max {*}$x_right]+0.4}] [expr {$high+0.4}]
+    rect m3 [expr {[tcl::mathfunc::min {*}$y_left]-0.4}] [expr {$high-0.4}] [expr {$mid+0.4}] [expr {$high+0.4}]
+    rect m3 [expr {$mid-0.4}] [expr {$low-0.4}] [at -1 1.2] [expr {$low+0.4}]
 
-    # twist x and y on the centre line, x dipping to Metal2 under y
-    rect via2 [expr {$mid-2.4}] [expr {$low-0.1}] [expr {$mid-2.2}] [expr {$low+0.1}]
-    rect m2 [expr {$mid-2.6}] [expr {$low-0.25}] [expr {$mid-0.2}] [expr {$low+0.25}]
-    rect m2 [expr {$mid-0.8}] [expr {$low-0.25}] [expr {$mid-0.2}] [expr {$high+0.25}]
-    rect via2 [expr {$mid-0.6}] [expr {$high-0.1}] [expr {$mid-0.4}] [expr {$high+0.1}]
-    rect m3 [expr {$mid-1.7}] [expr {$low-0.4}] [expr {$mid-1.1}] [expr {$high+0.4}]
+    # twist bf and br: bf steps up in Metal1, br crosses over it in Metal2
+    rect m1 [expr {$mid-0.13}] [expr {$low-0.13}] [expr {$mid+0.13}] [expr {$high+0.13}]
+    rect via1 [expr {$mid-0.6}] [expr {$high-0.1}] [expr {$mid-0.4}] [expr {$high+0.1}]
+    rect m2 [expr {$mid-0.65}] [expr {$high-0.15}] [expr {$mid+0.65}] [expr {$high+0.15}]
+    rect m2 [expr {$mid+0.35}] [expr {$low-0.15}] [expr {$mid+0.65}] [expr {$high+0.15}]
+    rect via1 [expr {$mid+0.4}] [expr {$low-0.1}] [expr {$mid+0.6}] [expr {$low+0.1}]
 
-    # twist bf and br, br rising to Metal2 over bf
-    rect via1 [expr {$mid+0.4}] [expr {$high-0.1}] [expr {$mid+0.6}] [expr {$high+0.1}]
-    rect m2 [expr {$mid+0.2}] [expr {$high-0.25}] [expr {$mid+2.6}] [expr {$high+0.25}]
-    rect m2 [expr {$mid+2.0}] [expr {$low-0.25}] [expr {$mid+2.6}] [expr {$high+0.25}]
-    rect via1 [expr {$mid+2.2}] [expr {$low-0.1}] [expr {$mid+2.4}] [expr {$low+0.1}]
-    rect m1 [expr {$mid+1.1}] [expr {$low-0.15}] [expr {$mid+1.7}] [expr {$high+0.15}]
+    # twist x and y: y steps down in Metal3, x crosses over it in Metal4
+    rect m3 [expr {$mid-0.4}] [expr {$low-0.4}] [expr {$mid+0.4}] [expr {$high+0.4}]
+    rect via3 [expr {$mid-1.6}] [expr {$low-0.3}] [expr {$mid-1.0}] [expr {$low+0.3}]
+    rect m4 [expr {$mid-1.6}] [expr {$low-0.4}] [expr {$mid+1.6}] [expr {$low+0.4}]
+    rect m4 [expr {$mid+1.0}] [expr {$low-0.4}] [expr {$mid+1.6}] [expr {$high+0.4}]
+    rect via3 [expr {$mid+1.0}] [expr {$high-0.3}] [expr {$mid+1.6}] [expr {$high+0.3}]
 
-    # drop base trunks onto the edge columns
+    # drop the base links onto the upper trunks
     foreach side {1 -1} {
-        rect via1 [at $side 0.7] [expr {$low-0.1}] [at $side 0.9] [expr {$low+0.1}]
+        set xlink [at $side [expr {$mid-1.05}]]
+        rect via1 [expr {$xlink-0.1}] [expr {$high-0.1}] [expr {$xlink+0.1}] [expr {$high+0.1}]
     }
+    set channel($pair) $high
 }
 
-# vss strips over the ballast ends: below the array, shared between the
-# pairs, and above the array
-set strips [list [expr {[lindex $rows 0]-5.25}] [expr {[lindex $rows 0]-4.55}] \
-    [expr {[lindex $rows 1]+4.55}] [expr {[lindex $rows 2]-4.55}] \
-    [expr {[lindex $rows 3]+4.55}] [expr {[lindex $rows 3]+5.25}]]
-foreach {bottom top} $strips {
-    rect m1 [expr {$edge-3.35}] $bottom [at -1 [expr {$edge-3.35}]] $top
-    rect m2 [expr {$edge-0.925}] $bottom [at -1 [expr {$edge-0.925}]] $top
-    rect via1 [expr {$edge-0.8}] [expr {$bottom+0.25}] [at -1 [expr {$edge-0.8}]] [expr {$top-0.25}]
+# Base links between the pairs on the centre line, bf right of it and br
+# left of it
+foreach side {1 -1} {
+    set xlink [at $side [expr {$mid-1.05}]]
+    rect m2 [expr {$xlink-0.15}] [expr {$channel(0)-0.15}] [expr {$xlink+0.15}] [expr {$channel(1)+0.15}]
 }
-set top [expr {[lindex $rows 3]+5.25}]
-set channel [expr {[lindex $rows 2]+$lower}]
 
-# draw the vss rail
-rect m2 0 0 $width 3
+set r0 [lindex $rows 0]
+set r1 [lindex $rows 1]
+set r2 [lindex $rows 2]
+set r3 [lindex $rows 3]
+
+# Ground returns. The lowest row returns down through Metal1 and Metal2
+# sheets to the bottom rail, and the middle and top rows return up to the
+# top rail through straps between the columns. The comments give the
+# current of each strap with the 16 units of one direction at 0.8 mA.
+
+# Bottom row sheets, with room kept for the edge columns and base feeds.
+# The vias go in first because erasing them around the base feeds also
+# clears their metals.
+rect via1 2.66 4.66 [at -1 2.66] [expr {$r0-5.24}]
+foreach side {1 -1} {
+    box values [expr {min([at $side 5.84], [at $side 10.46])}] 6.24 \
+        [expr {max([at $side 5.84], [at $side 10.46])}] 10.16
+    erase via1
+}
+set top [expr {$r0-4.71}]
+rect m2 0 0 $width 3.0                                             ;# 3.6 mA
+foreach {x1 y1 x2 y2} [list 19.0 3.0 [at -1 19.0] 4.2  2.6 4.2 [at -1 2.6] 6.3 \
+        2.6 6.3 5.9 10.1  10.4 6.3 [at -1 10.4] 10.1  [at -1 5.9] 6.3 [at -1 2.6] 10.1 \
+        2.6 10.1 [at -1 2.6] $top] {
+    rect m2 $x1 $y1 $x2 $y2                                         ;# 3.6 mA
+    rect m1 $x1 [expr {max($y1, 4.6)}] $x2 [expr {min($y2, $r0-5.18)}] ;# 3.2 mA
+}
+
+# bottom stacks up to the TopMetal1 strip, clear of the RF pins and feeds
+foreach {x1 x2 y2} [list 0 [expr {$pinx-2.3}] 2.0 [expr {$pinx+2.3}] [at -1 [expr {$pinx+2.3}]] $strip \
+        [at -1 [expr {$pinx-2.3}]] $width 2.0] {
+    sheet {m3 m4 m5} {via2 via3 via4} $x1 0 $x2 $y2                   ;# 3.6 mA
+}
+rect m5 0 0 $width 2.0
+rect m6 0 0 $width $strip                                          ;# 3.6 mA
+rect via5 0.35 0.35 [at -1 0.35] 1.94
+rect via5 [expr {$pinx+2.36}] 0.35 [at -1 [expr {$pinx+2.36}]] [expr {$strip-0.35}]
+
+# middle rail under the shared ballast row, split for the base links
+foreach side {1 -1} {
+    sheet {m1} {} [at $side 2.6] [expr {$r1+5.18}] [at $side 33.25] [expr {$r2-5.18}]       ;# 3.2 mA
+    sheet {m2} {via1} [at $side 2.6] [expr {$r1+5.18}] [at $side 32.6] [expr {$r2-5.18}]
+    sheet {m2} {} [at $side 2.6] [expr {$r1+4.71}] [at $side 32.6] [expr {$r2-4.71}]         ;# 3.2 mA
+    sheet {m3} {via2} [at $side 3.2] [expr {$r1+4.71}] [at $side 32.4] [expr {$r2-4.71}]
+    sheet {m3 m4 m5} {via3 via4} [at $side 3.2] [expr {$r1+3.0}] [at $side 32.4] [expr {$r2-3.0}] ;# 3.2 mA
+}
+
+# Straps up through the upper pair between each base column and the next
+# collector column, in Metal5 alone across the channel and 1.5 um either
+# side of it to keep them off the collector trunks. They reach 1 um into
+# both rails so that their via arrays merge with the rails' own.
+set bands [list 3.2 7.3]
+for {set column 1} {$column <= 3} {incr column} {
+    set xc [expr {$edge + $column*$pitch}]
+    lappend bands [expr {$xc+0.9}] [expr {$xc+3.1}]
+}
+set below [expr {$r2+$lower-1.9}]
+set above [expr {$r2+$upper+1.9}]
+foreach side {1 -1} {
+    foreach {x1 x2} $bands {
+        set x1 [at $side $x1]
+        set x2 [at $side $x2]
+        sheet {m5} {} $x1 [expr {$r2-4.0}] $x2 [expr {$r3+4.0}]          ;# 0.6 mA, 0.9 mA at the dummies
+        sheet {m3 m4} {via3 via4} $x1 [expr {$r2-4.0}] $x2 $below
+        sheet {m3 m4} {via3 via4} $x1 $above $x2 [expr {$r3+4.0}]
+    }
+    sheet {m5} {} [at $side [expr {$edge + 4*$pitch + 1.25}]] [expr {$r2-4.0}] \
+        [at $side 32.9] [expr {$r3+4.0}]                                ;# 0.2 mA
+}
+
+# top rail over the upper ballast row and its TopMetal1 strip
+sheet {m1} {} 1.0 [expr {$r3+5.18}] [at -1 1.0] $height               ;# 3.2 mA
+sheet {m2} {via1} 1.0 [expr {$r3+5.18}] [at -1 1.0] $height
+sheet {m2} {} 0 [expr {$r3+4.71}] $width $height                     ;# 3.2 mA
+sheet {m3} {via2} 0 [expr {$r3+4.71}] $width $height
+sheet {m3 m4 m5} {via3 via4} 0 [expr {$r3+3.0}] $width $height         ;# 9.2 mA
+rect m6 0 [expr {$height-$strip}] $width $height                  ;# 9.2 mA
+rect via5 0.35 [expr {$height-$strip+0.35}] [at -1 0.35] [expr {$height-0.35}]
 
 foreach side {1 -1} {
     # run vss up through the dummies
-    rect m2 [at $side [expr {$edge-0.925}]] 0 [at $side [expr {$edge+0.925}]] $top
+    rect m2 [at $side [expr {$edge-0.925}]] 0 [at $side [expr {$edge+0.925}]] $height ;# 0.2 mA
 
-    # edge columns: x or y in Metal3, bf or br in Metal2
-    rect m3 [at $side 1.2] 3.0 [at $side 2.2] [expr {$channel+0.4}]
-    rect m2 [at $side 0.5] 8.6 [at $side 1.1] [expr {$channel+0.25}]
-    rect m1 [at $side 0.5] 8.6 [at $side 9.7] 9.2
-    rect via1 [at $side 0.7] 8.8 [at $side 0.9] 9.0
-
-    # feed the RF pin from the edge column
+    # edge column of x or y in Metal3, fed to the RF pin
+    rect m3 [at $side 1.2] 3.0 [at $side 2.2] [expr {$r2+$lower+0.4}]
     rect m3 [at $side [expr {$pinx-1.5}]] 0 [at $side [expr {$pinx+1.5}]] 3.0
     rect m3 [at $side 1.2] 3.0 [at $side [expr {$pinx+1.5}]] 4.0
 
     # hang the base resistor from the bias track
     place rppd_w0u79_l0u5 [expr {$side > 0 ? 6.3 : $width-6.3-0.79}] 7.28
-    rect m1 [at $side 6.32] 7.91 [at $side 7.07] 9.2
+    rect m1 [at $side 6.32] 7.91 [at $side 7.07] 9.0
+    rect m1 [at $side 7.07] 8.6 [at $side 8.8] 9.0
     rect m2 [at $side 6.35] 6.75 [at $side 7.05] 7.25
     rect m3 [at $side 6.35] 6.75 [at $side 7.05] 7.25
     foreach via {via1 via2 via3} {
         rect $via [at $side 6.6] 6.9 [at $side 6.8] 7.1
     }
 
-    # take the coupling capacitor's bottom plate down to the base line
-    place cmim_8u11 [expr {$side > 0 ? 10.3 : $width-10.3-8.11}] 3.9
-    rect m5 [at $side 8.7] 8.3 [at $side 9.9] 9.7
-    foreach layer {m4 m3 m2 m1} {
-        rect $layer [at $side 8.7] 8.3 [at $side 9.7] 9.7
-    }
-    foreach via {via4 via3 via2 via1} {
-        rect $via [at $side 8.895] 8.695 [at $side 9.505] 9.305
-    }
+    # take the base node up to the coupling capacitor's bottom plate
+    stack [at $side 8.895] 8.695 [at $side 9.505] 9.305 {m1 m2 m3 m4} {via1 via2 via3 via4}
+    rect m5 [at $side 8.8] 8.6 [at $side 9.6] 10.81
 
-    # bring the top plate over to an island on the RF pin
-    rect m6 [at $side 16.475] 1.2 [at $side 18.135] 4.5
-    rect m5 [at $side 16.6] 1.3 [at $side 18.0] 2.8
-    rect m4 [at $side 16.6] 1.3 [at $side 18.0] 2.8
-    rect via5 [at $side 17.0] 1.74 [at $side 17.62] 2.36
-    foreach via {via4 via3} {
-        rect $via [at $side 17.005] 1.745 [at $side 17.615] 2.355
-    }
+    # coupling capacitor over the lowest row, its plate dropping straight
+    # onto the nearest column of its base net
+    place cmim_8u11 [expr {$side > 0 ? 9.3 : $width-9.3-8.11}] 11.41
+    set xbase [at $side [expr {$edge + 2*$pitch}]]
+    stack [expr {$xbase-0.305}] [expr {$r0+2.1}] [expr {$xbase+0.305}] [expr {$r0+2.71}] \
+        {m2 m3 m4} {via2 via3 via4} 0.05
+
+    # bring the top plate over to the collector trunk beside it
+    set xpad [at $side 8.08]
+    stack [expr {$xpad-0.31}] [expr {$r0+$lower-0.31}] [expr {$xpad+0.31}] [expr {$r0+$lower+0.31}] \
+        {m3 m4 m5} {via3 via4 via5} 0.05
+    rect m6 [at $side 7.4] [expr {$r0+$lower-0.82}] [at $side 11.3] [expr {$r0+$lower+0.82}]
 }
 
 # Bias tracks: bias_xy steps up on the centre line in Metal4 and bias_yx
-# steps down over it on a Metal5 bridge
+# steps down over it on a Metal5 bridge. They narrow under the coupling
+# capacitors and keep their full height at the side edges.
 rect m4 0 6 [expr {$mid+1}] 8
 rect m4 [expr {$mid-1}] 6 [expr {$mid+1}] 12
-rect m4 [expr {$mid-1}] 10 $width 12
-rect m4 0 10 [expr {$mid-2.5}] 12
+rect m4 [expr {$mid-1}] 10 [at -1 19.5] 12
+rect m4 0 10 2 12
+rect m4 2 10 19.5 10.6
+rect m4 19.5 10 [expr {$mid-2.5}] 12
+rect m4 [at -1 19.5] 10 [at -1 2] 10.6
+rect m4 [at -1 2] 10 $width 12
 rect m4 [expr {$mid+2.5}] 6 $width 8
 rect m5 [expr {$mid-4.5}] 6 [expr {$mid-2.5}] 12
 rect m5 [expr {$mid-4.5}] 6 [expr {$mid+4.5}] 8
 rect via4 [expr {$mid-4.2}] 10.3 [expr {$mid-2.8}] 11.7
 rect via4 [expr {$mid+2.8}] 6.3 [expr {$mid+4.2}] 7.7
 
-# Ports in the schematic's order
+# Ports in the schematic's order; the top vss strip is a second label of
+# the same port
 box values [expr {$pinx-1.5}] 0 [expr {$pinx+1.5}] 3
 label x c metal3
 port make 1
@@ -244,8 +347,11 @@ port make 3
 box values 0 10 2 12
 label bias_yx c metal4
 port make 4
-box values 0 0 $width 3
-label vss c metal2
+box values 0 0 $width $strip
+label vss c metal6
+port make 5
+box values 0 [expr {$height-$strip}] $width $height
+label vss c metal6
 port make 5
 
 gds write boost
