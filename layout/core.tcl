@@ -197,7 +197,7 @@ set bar_high [expr {$y_m + 26}]
 set x_bar [expr {$x_a1 - 3}]
 both m7 $x_bar $y_m 0 $bar_high
 foreach x [list $x_a1 $x_a2] {
-    topvia [expr {$x + 0.5}] $y_m [expr {$x + $width(bdcell) - 0.5}] [expr {$y_m + 3}]
+    topvia [expr {$x + 0.5}] $y_m [expr {$x + $width(bdcell) - 0.5}] [expr {$y_m + 4.5}]
 }
 topvia [expr {$x_boost + 0.5}] $y_m -0.5 [expr {$y_m + 3}]
 
@@ -251,6 +251,10 @@ foreach {x1 x2} [list $x_inner [expr {$x_inner + 26}] [expr {$x_inner + 29}] -1.
     both m7 $x1 $bar_high $x2 [expr {$decap_top - 6}]
     topvia $x1 $y_t $x2 [expr {$y_t + 3}]
 }
+
+# the boost's upper rows land on a second strip along its top edge
+set boost_top [expr {$y_m + $height(boost)}]
+topvia [expr {$x_inner + 29}] [expr {$boost_top - 4}] [expr {$x_inner + 55}] $boost_top
 
 # vdd: straps from the decap's top strip to the top edge, and from the
 # bias cell's top strip down to the bottom edge beside the x riser
