@@ -84,98 +84,98 @@ the two directions differ, the table gives the worse one.
      - Limit
    * - S21 at 10 GHz
      - sparam
-     - 16.8 dB
+     - 16.4 dB
      - 14.2 dB
      - slow_hot
      - at least 9 dB
    * - Transient gain at 10 GHz, -40 dBm
      - function
-     - 16.7 dB
+     - 16.4 dB
      - 14.2 dB
      - slow_hot
      - at least 9 dB
    * - Gain ripple, 7 to 13 GHz
      - sparam
-     - 0.47 dB
-     - 0.77 dB
+     - 0.37 dB
+     - 0.59 dB
      - slow_cold
      - at most 3 dB
    * - Highest S11, 8 to 12 GHz
      - sparam
-     - -15.1 dB
-     - -14.0 dB
+     - -14.2 dB
+     - -13.2 dB
      - slow_hot
      - at most -7 dB
    * - Highest S22, 8 to 12 GHz
      - sparam
-     - -17.4 dB
-     - -16.1 dB
+     - -16.6 dB
+     - -15.3 dB
      - slow_hot
      - at most -7 dB
    * - S12 at 10 GHz
      - sparam
-     - -74.4 dB
-     - -70.3 dB
+     - -75.7 dB
+     - -71.6 dB
      - slow_hot
      - at most -30 dB
    * - Lowest Rollett K, 0.1 to 40 GHz
      - sparam
-     - 3.30
-     - 2.68
+     - 3.31
+     - 2.67
      - slow_cold
      - above 1
    * - Forward less reverse S21, magnitude, 30 samples
      - match
-     - 0.26 dB
-     - 0.30 dB
-     - fast_cold
+     - 0.25 dB
+     - 0.25 dB
+     - slow_cold
      - at most 1.0 dB
    * - Forward less reverse S21, phase, 30 samples
      - match
-     - 1.28 deg
-     - 1.31 deg
-     - slow_hot
+     - 1.53 deg
+     - 1.53 deg
+     - tt
      - at most 10 deg
    * - The same with DIR 0.3 V inside its rail, magnitude
      - match
-     - 0.26 dB
-     - 0.30 dB
-     - fast_cold
+     - 0.25 dB
+     - 0.25 dB
+     - slow_cold
      - at most 1.0 dB
    * - S21 change from -20 to 85 C
      - tempco
-     - 0.45 dB
-     - 0.65 dB
+     - 0.22 dB
+     - 0.37 dB
      - slow_cold
      - at most 1.5 dB
    * - Output 1 dB compression at 10 GHz
      - compress
-     - -2.0 dBm
-     - -4.5 dBm
+     - -2.3 dBm
+     - -4.8 dBm
      - slow_cold
      - at least -15 dBm
    * - Highest collector voltage up to the 1 dB drive
      - compress
      - 1.41 V
-     - 1.45 V
+     - 1.44 V
      - fast_cold
      - below 1.6 V
    * - Supply current, iref included
      - supply
-     - 29.2 mA
+     - 29.3 mA
      -
      - tt only
      - at most 64 mA
    * - Noise figure at 10 GHz, 290 K source (stretch)
      - noise
-     - 6.50 dB
-     - 7.55 dB
+     - 6.60 dB
+     - 7.62 dB
      - slow_hot
      - at most 6 dB
    * - Settling after a DIR change (stretch)
      - switchover
-     - 16.5 ns
-     - 18.5 ns
+     - 17 ns
+     - 19 ns
      - slow_cold
      - at most 100 ns
    * - Highest collector voltage across both DIR edges
@@ -186,10 +186,22 @@ the two directions differ, the table gives the worse one.
      - at most 1.6 V
    * - Model S21 at 10 GHz less transistor S21
      - model
-     - 0.057 dB
-     - 0.147 dB
+     - 0.24 dB
+     - 0.34 dB
      - slow_hot
      - at most 0.5 dB
+   * - Highest safe input less the input 1 dB point
+     - overdrive
+     - 7.26 dB
+     - 6.37 dB
+     - fast_cold
+     - at least 6 dB
+   * - Worst gain unit against iref/4
+     - units
+     - 0.59%
+     - 0.89%
+     - slow_hot
+     - at most 3%
 
 Every row of the sign-off configuration, the block rows included, is in
 the table below, written by ``make rows`` from the same run.
@@ -216,10 +228,9 @@ and compress benches at tt on the extracted core.
 
 These three plots are written by ``make plots`` from runs without mismatch
 on the extracted core, of the sparam and noise benches at the four corners
-and of the switchover bench at tt. From 7 to 13 GHz, S21 stays between
-14.2 dB (slow_hot) and 19.0 dB (fast_cold) in both directions. The noise
-figure is highest at the low band edge, 7.6 dB at tt and 8.4 dB at slow_hot
-at 7 GHz, against 6.5 and 7.5 dB at 10 GHz. The switchover plot gives the
+and of the switchover bench at tt. They were made on the previous drawn
+core, before its ground grid, and were not rerun on this one, whose S21 at
+10 GHz lies 0.4 dB lower at tt (sparam bench, capacitance extraction). The switchover plot gives the
 level of each direction's output tone in 2 ns windows, so every edge is
 smeared over one window.
 
@@ -299,19 +310,130 @@ current of each device and leaves out the collector swing.
 Schematic and extracted core
 ----------------------------
 
-Drawing the core costs about 4 dB of gain, through the wiring capacitance
-on the taps, the base nodes and the bias lines. The table below gives the
-main figures at tt and at their worst corner, without mismatch, on both
-netlists. The schematic netlist is the hand-written core over the leaf
-schematics, which no longer carry estimated wire loads. The extracted one
-is the core extracted from its layout. Both come from ``make compare``,
-which runs ``signoff sim signoff/cauda.toml BENCH --samples 0`` with and
-without ``--schematic``. Without mismatch the forward and reverse S21 at
-10 GHz of the extracted core differ by 0.056 to 0.085 dB over the four
-corners (row ``core_drawn_match`` of the core's own configuration), which is
-the asymmetry of the drawn layout alone.
+Drawing the core costs gain through the wiring capacitance on the taps, the
+base nodes and the bias lines, and more through the wiring resistance of the
+base and emitter paths. At tt S21 at 10 GHz is 20.7 dB on the schematic
+netlist (the hand-written core over the leaf schematics, which carry no
+estimated wire loads), 16.4 dB on the core extracted with wiring capacitance
+and 12.4 dB with wiring resistance too (sparam bench, tt, no mismatch, each
+netlist). The padding capacitors have not yet been cut to give the
+capacitance back, and the resistive loss is described under design failures.
+``make compare`` tabulates the schematic against the capacitance extraction
+at every corner; it was not rerun on this core. Without mismatch the forward
+and reverse S21 at 10 GHz of the extracted core differ by at most 0.1 dB
+(row ``core_drawn_match`` of the core's own configuration), which is the
+asymmetry of the drawn layout alone.
 
-.. include:: layout_figures.inc
+Ground grid and wiring resistance
+---------------------------------
+
+Every unit is a mirror of the reference, and with the 44 ohm ballast 1 mV of
+ground offset moves a unit's current by about 2%. Every leaf therefore lands
+its vss on a TopMetal1 strip, the gain cells each ballast through its own
+cuts into a via'd rail, and TopMetal2 straps at most 26 um wide join the
+strips to vss pins on all four edges. The reference is a row of four gain
+units between two dummies, drawn with the gain cells' unit, ballast and
+ground landing, and its ground is one 20 um strap to the gain cells' strap
+under the boost that carries nothing else. The base resistor of the
+reference (RBR, 1.76 kohm) is 1.76 times the gain devices' base resistance
+per unit, and RBL (19 kohm from iref to vss) bleeds part of iref. Together
+they balance the base current that the reference gives up against the
+self-heating of the gain units, which sit at a Vce about 0.3 V above the
+reference's.
+
+The core's own configuration extracts it with wiring resistance. The table
+gives the figures of both extractions at every corner, without mismatch:
+the capacitance-only ones from ``signoff run signoff/cauda.toml`` and the
+resistance ones from ``signoff run signoff/core.toml`` (sparam and units
+benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extraction
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - S21 at 10 GHz, forward (dB)
+     - C
+     - 16.38
+     - 14.54
+     - 14.17
+     - 18.33
+   * - S21 at 10 GHz, forward (dB)
+     - RC
+     - 12.38
+     - 10.44
+     - 9.86
+     - 14.55
+   * - S12 at 10 GHz, forward (dB)
+     - C
+     - -75.7
+     - -71.9
+     - -71.6
+     - -78.4
+   * - S12 at 10 GHz, forward (dB)
+     - RC
+     - -58.6
+     - -58.3
+     - -58.2
+     - -58.8
+   * - Gain units against iref/4, lowest and highest (%)
+     - C
+     - +0.5 / +0.6
+     - -0.6 / -0.6
+     - +0.7 / +0.9
+     - +0.1 / +0.2
+   * - Gain units against iref/4, lowest and highest (%)
+     - RC
+     - -2.4 / +1.6
+     - -3.4 / +0.1
+     - -3.5 / -0.2
+     - -2.2 / +2.4
+
+The reverse figures agree with the forward ones within 0.03 dB. With wiring
+resistance the worst unit misses the 3% row at slow_cold and slow_hot, and
+the ripple misses 3 dB at both slow corners (3.13 dB forward, 3.17 dB
+reverse at slow_hot). Both stay on the pending list. Each inductor node's
+riser is at most 0.40 ohm from its pin to the devices it feeds (``make
+risers``, tt extraction).
+
+Absolute maximum input
+----------------------
+
+Past compression the inner-line collectors swing furthest: ib1 first at tt
+and the slow corners in the forward direction (ia1 in reverse), and ib2 and y
+at fast_cold (ia2 and x). The highest available input at
+10 GHz that keeps every HBT collector at or below 1.6 V (npn13G2 BVceo,
+typical, SG13G2 Process Specification) is the absolute maximum input. The
+overdrive bench gives it at each corner from ``signoff run
+signoff/cauda.toml`` (capacitance extraction), with its margin over the
+input 1 dB compression point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Absolute maximum input (dBm)
+     - Margin over the input 1 dB point (dB)
+   * - tt
+     - -10.5
+     - 7.26
+   * - slow_cold
+     - -6.4
+     - 12.0
+   * - slow_hot
+     - -7.4
+     - 7.96
+   * - fast_cold
+     - -13.7
+     - 6.37
+
+The margin is smallest at fast_cold, where it holds the 6 dB of the
+overdrive row by 0.37 dB. Note that the minimum BVceo is 1.4 V, so the
+margin to the device's own limit is smaller at the worst process.
 
 Devices
 -------
@@ -453,18 +575,21 @@ Layout
 
 .. image:: core_layout.png
 
-The core is one Magic cell of 422 by 242 um (102,000 um2 in the LVS of
-``signoff/core.toml``), drawn by
-``layout/core.tcl`` from the leaf layouts and mirror-symmetric about the
-boost. Its lower band holds the bias cell on the axis and the inner-line
-terminations, the middle band the DC blocks, the four distributed cells and
-the boost, and the upper band the decap on the axis and the outer-line
-terminations. The bias lines run on Metal4 strips through the middle band,
-and the boost crosses them over so that each line is the mirror image of the
-other. Every inductor node is a TopMetal2 pin: the outer-line taps (oa0 to
-oa3, ob3 to ob0) on the top edge and the inner-line taps with x and y on the
-bottom edge. rfa and rfb are Metal3 pins on the side edges, iref and dir on
-the bottom edge beside the axis, vdd on the top edge at the axis.
+The core is one Magic cell of 444 by 251 um (111,400 um2 in the LVS of
+``signoff/core.toml``), drawn by ``layout/core.tcl`` from the leaf layouts
+and mirror-symmetric about the boost. Its lower band holds the bias cell on
+the axis and the inner-line terminations, the middle band the DC blocks, the
+four distributed cells and the boost, and the upper band the decap on the
+axis and the outer-line terminations. The bias lines run on Metal4 strips
+through the middle band, and the boost crosses them over so that each line
+is the mirror image of the other. Every inductor node is a TopMetal2 pin:
+the outer-line taps (oa0 to oa3, ob3 to ob0) on the top edge and the
+inner-line taps with x and y on the bottom edge. The taps of the second
+cells and of the DC blocks run on TopMetal1 to columns over the decap's and
+the bias cell's ends, so that no riser crosses a termination MIM. rfa and
+rfb are Metal3 pins on the side edges and iref and dir on the bottom edge
+beside the axis. vss has TopMetal2 pins on all four edges and vdd on the top
+and bottom edges. The level above must join the pins of each supply.
 
 Every leaf and the core pass the kit's DRC and the LVS of signoff in their own
 configurations (``signoff/LEAF.toml`` and ``signoff/core.toml``). The

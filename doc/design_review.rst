@@ -272,3 +272,118 @@ made before any leaf was drawn.
      - wrong figure
      - Those figures were removed or now name their run.
      - The documents themselves.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read by one reviewer with the specification, the plan and
+the project, who re-extracted it with wiring resistance and simulated where a
+claim needed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The core returned vss on 4 um Metal2 rails to one pin beside the
+       reference. Extracted with wiring resistance at tt, the gain cells'
+       ground sat 37 to 41 mV above the reference's, every gain unit ran at
+       0.26 mA and S21 was 5.6 dB against 16.8 dB with capacitance only.
+     - blocks a requirement
+     - vss and vdd on TopMetal1 strips in every leaf and TopMetal2 straps
+       over the core, with vss pins on all four edges. The reference takes
+       its ground from one strap that joins the band of gain cells under the
+       boost and carries nothing else. The core's configuration extracts
+       with wiring resistance.
+     - Row ``core_rc_unit_current`` (every gain unit within 3% of iref/4,
+       units bench) and the sparam rows ``core_rc_*`` at every corner in
+       ``signoff/core.toml``, extracted with wiring resistance. The units now
+       run at -3.5% to +2.4% of iref/4 there, against -46% to 0% before,
+       and S21 is 12.4 dB at tt. The unit row and the flatness rows miss
+       at the slow corners and stay on the pending list.
+   * - E2
+     - Past compression the boost collector y reached 1.615 V at 6 dB past
+       the 1 dB point at fast_cold, and 2.48 V at -0.4 dBm, with no row.
+     - device stress
+     - An overdrive bench steps the drive past compression in both
+       directions and prints the highest input with every collector at or
+       below 1.6 V.
+     - Row ``overdrive_margin`` (at least 6 dB above the input 1 dB point)
+       at every corner, 6.37 dB at fast_cold (sign-off run of the
+       amplifier), and the absolute maximum input in the datasheet.
+   * - E3
+     - The extracted wiring added 30 to 50 fF on every tap, x, y and the
+       boost base nodes, and S21 fell from 20.6 dB (schematic) to 16.8 dB
+       (extracted) at tt.
+     - gain lost
+     - Each tap's padding capacitor is to give back the tap's extracted
+       wiring capacitance. The boost's base wiring is shorter (47 to 30 fF a
+       node).
+     - Not met yet: S21 at tt is 20.7 dB on the schematic, 16.4 dB with
+       wiring capacitance and 12.4 dB with wiring resistance too (sparam
+       bench). The padding has not been cut, and the item stays on the
+       pending list.
+
+Review of the gain-step plan
+----------------------------
+
+The plan's new sections (power and ground, the gain step and the control
+logic) were read by one reviewer with the specification, the plan and the
+project, by hand arithmetic on the kit's model card, the process
+specification and the standard-cell Liberty files. Only G3 belongs to the
+ground grid. The gain step and its logic are not built yet, so G1, G2, G4
+and G5 have no test yet and stay on the pending list with the parts they
+guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Each on unit's Cbc loads y, so 13 base units and 19 switched units
+       give 3.6 dB of range, not 7.5 dB.
+     - blocks a requirement
+     - The base group and the code table are sized from the boost bench
+       with y loaded by its line.
+     - Not built yet: the gainstep rows.
+   * - G2
+     - Switching bias lines at a code change collapses vbf for about 60 ns
+       and kicks inner line B up to about 1.7 V.
+     - blocks a requirement
+     - No bias line moves at a code change: segments steer between signal
+       and dump units through NMOS switches in the ballast returns.
+     - Not built yet: the codestep rows.
+   * - G3
+     - The bdcell returned two rows of ballasts on a Metal1 bus that
+       reached its rail only at its ends: 6.3 to 10 mV above the rail at tt
+       and 2.4 to 2.8 mA/um at fast_hot.
+     - blocks a requirement
+     - Every ballast returns through a via'd rail at every unit, down a
+       Metal3 plane and via stacks to the cell's TopMetal1 strip. The
+       reference is a row of four gain units between two dummies, drawn
+       with the gain cells' unit, ballast and ground landing.
+     - Row ``core_rc_unit_current`` on the resistance-and-capacitance
+       extraction at every corner.
+   * - G4
+     - The code-change row had no bench, and a 600 ns code-change deck on
+       the extraction would cost about 140 CPU minutes.
+     - CI time
+     - A codestep deck of about 200 ns a direction, timed at one corner
+       before it joins CI.
+     - Not built yet: the codestep bench.
+   * - G5
+     - With sdo launched on the rising edge, more than about 0.1 ns of
+       sclk skew between elements shifts every code downstream.
+     - blocks a requirement
+     - sdo is launched on the falling edge of sclk.
+     - Not built yet: the two-element chain bench of ctrl.

@@ -261,3 +261,123 @@ Fix
    The boost and bdcell decks give every node 1 nS to ground
    (``rshunt=1e9``). Both failing runs then converge, and the figures move
    by less than 0.01%.
+
+Gain cells at half current through the drawn ground
+---------------------------------------------------
+
+Seen
+   Extracted with wiring resistance, the first drawn core ran every gain
+   unit at 0.26 to 0.28 mA instead of 0.5 mA at tt, and its vss nodes in
+   the gain cells sat 31 to 40 mV above the reference's (units bench, tt,
+   first drawn core extracted with ``parasitics = "rc"``). With capacitance
+   only, vss is one ideal node and nothing showed it.
+
+Cause
+   The core returned about 28 mA on 4 um Metal2 rails to one pin beside the
+   reference, and the bdcell returned two rows of ballasts on a Metal1 bus
+   that reached its rail only at its ends. With the 44 ohm ballast, 1 mV of
+   ground offset moves a unit's current by about 2%.
+
+Fix
+   Every leaf lands its vss on a TopMetal1 strip, the bdcell and boost
+   ballasts through a via'd rail at every unit, and TopMetal2 straps over
+   the core join the strips to vss pins on all four edges. The reference is
+   drawn as a row of gain units, and its ground is one strap that joins the
+   gain cells' strap under the boost and carries nothing else. The core's
+   configuration extracts with wiring resistance and holds every gain unit
+   within 3% of iref/4.
+
+Unit current pulled by base current and self-heating
+----------------------------------------------------
+
+Seen
+   With no wiring resistance at all, the gain units ran from 3.6% below
+   iref/4 at slow_hot to 2.3% above it at fast_cold (units bench, schematic,
+   RBR of 1 kohm), so a 3% row could not hold once the drawn ground added
+   its own offsets.
+
+Cause
+   Two errors of opposite trend. The reference gives up the base current of
+   all 58 units on its line, 0.7% of iref at fast_cold (beta near 2100) and
+   5% at slow_hot (beta near 280). The gain units sit at Vce near VDD and
+   the diode-connected reference near 0.87 V, so with the npn13G2's thermal
+   resistance of about 11 K/mW a gain unit runs about 2 K hotter and draws
+   1.3% (slow_cold) to 3.1% (fast_cold) more than the reference.
+
+Fix
+   RBR grows to 1.76 kohm, so that the reference's base path drops more
+   than a gain unit's in proportion to base current, and RBL (19 kohm from
+   iref to vss) bleeds a share of iref that tracks the self-heating term.
+   On the schematic the gain units then lie within -0.6% and +0.9% of iref/4
+   at the four corners (units bench, schematic).
+
+Overdrive margin short at fast_cold
+-----------------------------------
+
+Seen
+   With the drive stepped past compression, the first collector to reach
+   1.6 V at fast_cold was ib2 in the forward direction, with y within 1 mV
+   of it, and ia2 with x in reverse. The highest safe input lay 5.7 dB above
+   the input 1 dB compression point, against the 6 dB of the overdrive row
+   (overdrive bench, fast_cold, capacitance extraction, with the boost's
+   first regrounded layout).
+
+Cause
+   The inner lines sit at VDD (1.26 V at fast_cold) through their chokes,
+   and past compression the boost's collector current swings to about
+   twice its bias into the open end of inner line B. Near the limit the peak
+   rises about 32 mV per dB of drive. Lowering the boost's gain moves the
+   compression point and the crossing together, so it does not help.
+
+Fix
+   The boost's final layout turns its devices so that their bases face the
+   channel, with 30 fF of base wiring a node in place of 47 fF and 50 fF on
+   x and y in place of 40 fF. With it the margin at fast_cold is 6.37 dB (``signoff run signoff/cauda.toml``,
+   overdrive bench), so the row holds with 0.37 dB to spare. Lowering the
+   inner lines' DC level by 30 to 50 mV with a few ohms in series with each
+   inner-line choke inside the core would add about 1 to 1.5 dB, and is the
+   next step if the margin shrinks.
+
+Gain lost to the wiring resistance of the base nets
+---------------------------------------------------
+
+Seen
+   Extracted with wiring resistance, the core gives 12.4 dB of S21 at tt
+   and 9.9 dB at slow_hot, with 3.1 to 3.2 dB of ripple at slow_hot and
+   slow_cold, against 16.4 dB and 0.37 dB with capacitance only (sparam
+   bench on both extractions, tt).
+
+Cause
+   Magic extracts no wiring resistance to an npn13G2 and lumps the bases
+   of each device at one node of its base net. In every bdcell and in the
+   boost that node lies at the base resistor's end, 44 to 47 ohm (bdcell)
+   and 17 ohm (boost) of extracted wiring away from the coupling capacitor,
+   so the whole base net's resistance stands in series with the signal.
+   Moved to the capacitor's end in a copy of the extracted netlist, the same
+   run gave 13.7 dB. The remaining 2.7 dB has not been traced. The
+   extraction also puts 3.5 ohm (boost) and 5.6 ohm (other units) of
+   wiring between each emitter and its 44 ohm ballast, which adds to the
+   degeneration.
+
+Fix
+   None yet. The flatness rows on the resistance extraction and the gain
+   that E3 asks back stay on the pending list with their figures. The base
+   resistor's head and the emitter strap are the places to shorten.
+
+Boost collector wiring above the current limits
+-----------------------------------------------
+
+Seen
+   At 0.8 mA a unit (fast_hot with margin) the boost's 16 units of one
+   direction put 12.8 mA on x or y. Each 3 um Metal3 pin carries at most
+   6 mA at Metal3's 2 mA/um, and the 0.8 um trunks and 1 um edge columns
+   are also too narrow (boost layout, by hand from its drawn widths).
+
+Cause
+   The pins and trunks were drawn before the current limits were set for
+   the fast_hot current.
+
+Fix
+   None yet. Wider pins, or Metal3 and Metal4 in parallel under them, need
+   the core's riser landings to move with them. The item stays on the
+   pending list.

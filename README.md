@@ -13,54 +13,56 @@ CAUDA is a switchless bidirectional amplifier for the 7 to 13 GHz element path o
 
 Every gain device is built from one unit, an npn13G2 with Nx = 1 at 0.5 mA behind its own 44 ohm rppd ballast. The inward device of a cell has 12 units and carries the gain, the outward device has 7 units and is sized for the collector peak, and the boost has 16 units each way. Each line reaches VDD through a 5 nH choke at its terminated end. The lines and chokes are lumped inductors with a Q of 10 at 10 GHz, outside the active core.
 
-The active core is drawn in Magic as one cell, mirror-symmetric about the boost, in 422 by 242 um (102,000 um2, from the LVS of `signoff/core.toml`). Every inductor node is a TopMetal2 pin on the core's top or bottom edge, placed for the line inductors and chokes. Every bench simulates the core extracted from that layout.
+The active core is drawn in Magic as one cell, mirror-symmetric about the boost, in 444 by 251 um (111,400 um2, from the LVS of `signoff/core.toml`). Every leaf lands its vss and vdd on TopMetal1 strips, and TopMetal2 straps at most 26 um wide join them to vss pins on all four edges of the core and to vdd pins on its top and bottom edges, which the level above joins. Each ballast of the gain cells returns to its cell's strip through its own cuts into a via'd rail. The reference in the bias cell is a row of four gain units between two dummies, and it takes its ground from one strap that joins the gain cells' strap under the boost and carries nothing else. Every inductor node leaves on a TopMetal2 riser to a pin on the core's top or bottom edge, clear of the termination MIMs. The whole-amplifier benches simulate the core extracted with wiring capacitance, and the core's own configuration extracts it with wiring resistance too.
 
 ![core layout](doc/core_layout.png)
 
 ## Results at typical
 
-The table is written by `make sim` from `signoff sim` runs of each bench at the typical corner (tt, 1.2 V, 27 C) on the extracted core and leaves. Rows with 30 mismatch samples show the worst sample.
+The table is written by `make sim` from `signoff sim` runs of each bench at the typical corner (tt, 1.2 V, 27 C) on the core and leaves extracted with wiring capacitance. Rows with 30 mismatch samples show the worst sample. The figures with wiring resistance are in the datasheet.
 
 <!-- results: written by make sim from the runs of signoff sim -->
 | Row | Bench | Figure | Typical | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | bdcell_vc_peak | bdcell | vc_peak_v | 1.356 | at most 1.6 | V | extracted |
-| bdcell_gm_spread | bdcell | gm_in_ms | 0.01659 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
-| mirror_error | bias | mirror_error_pct | 0.08771 | at most 6 | % | extracted |
-| bias_vc_rise | bias | vc_rise_v | 0.113 | at most 0.16 | V | extracted |
-| boost_gm_spread | boost | gm_xy_ms | 0.01678 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
-| p1db_fwd | compress | p1db_fwd_dbm | -2.011 | at least -15 | dBm | extracted |
-| p1db_rev | compress | p1db_rev_dbm | -2.012 | at least -15 | dBm | extracted |
-| vc_peak | compress | vc_peak_v | 1.414 | at most 1.6 | V | extracted |
-| function_tt | function | gain_min_db | 16.73 | at least 9 | dB | extracted |
-| function | function | gain_min_db | 16.73 | at least 9 | dB | extracted |
+| bdcell_gm_spread | bdcell | gm_in_ms | 0.01567 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
+| mirror_error | bias | mirror_error_pct | 0.5677 | at most 6 | % | extracted |
+| bias_vc_rise | bias | vc_rise_v | 0.1135 | at most 0.16 | V | extracted |
+| boost_gm_spread | boost | gm_xy_ms | 0.01091 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
+| p1db_fwd | compress | p1db_fwd_dbm | -2.299 | at least -15 | dBm | extracted |
+| p1db_rev | compress | p1db_rev_dbm | -2.296 | at least -15 | dBm | extracted |
+| vc_peak | compress | vc_peak_v | 1.409 | at most 1.6 | V | extracted |
+| function_tt | function | gain_min_db | 16.37 | at least 9 | dB | extracted |
+| function | function | gain_min_db | 16.37 | at least 9 | dB | extracted |
 | ind_q | ind | q_10g | 10 | at least 9.99 and at most 10.01 |  | model only |
-| match_gain | match | s21_delta_db | 0.2632 (worst of 30 samples) | at most 1 | dB | extracted |
-| match_phase | match | s21_delta_deg | 1.275 (worst of 30 samples) | at most 10 | deg | extracted |
-| match_gain_dir_levels | match | s21_delta_db | 0.2632 (worst of 30 samples) | at most 1 | dB | extracted |
-| match_phase_dir_levels | match | s21_delta_deg | 1.275 (worst of 30 samples) | at most 10 | deg | extracted |
-| model_s21 | model | s21_error_db | 0.0568 | at most 0.5 | dB | extracted |
-| model_gain | model | model_s21_min_db | 16.68 | at least 9 | dB | extracted |
-| nf_fwd | noise | nf_fwd_db | 6.497 | at most 6 (stretch) | dB | extracted |
-| nf_rev | noise | nf_rev_db | 6.501 | at most 6 (stretch) | dB | extracted |
-| s21_fwd | sparam | s21_fwd_db | 16.8 | at least 9 | dB | extracted |
-| s21_rev | sparam | s21_rev_db | 16.73 | at least 9 | dB | extracted |
-| flat_fwd | sparam | ripple_fwd_db | 0.4654 | at most 3 | dB | extracted |
-| flat_rev | sparam | ripple_rev_db | 0.4529 | at most 3 | dB | extracted |
-| s11_fwd | sparam | s11_fwd_db | -15.12 | at most -7 | dB | extracted |
-| s22_fwd | sparam | s22_fwd_db | -17.43 | at most -7 | dB | extracted |
-| s11_rev | sparam | s11_rev_db | -15.1 | at most -7 | dB | extracted |
-| s22_rev | sparam | s22_rev_db | -17.46 | at most -7 | dB | extracted |
-| s12_fwd | sparam | s12_fwd_db | -74.38 | at most -30 | dB | extracted |
-| s12_rev | sparam | s12_rev_db | -74.47 | at most -30 | dB | extracted |
-| k_fwd | sparam | k_fwd_min | 3.3 | at least 1 |  | extracted |
-| k_rev | sparam | k_rev_min | 3.295 | at least 1 |  | extracted |
-| idd | supply | idd_ma | 29.19 | at most 64 | mA | extracted |
-| iref_headroom | supply | iref_headroom_v | 0.3269 | at least 0.15 | V | extracted |
-| mirror_error_dir_levels | supply | mirror_error_pct | 0.09029 | at most 6 | % | extracted |
-| switchover | switchover | settle_ns | 16.5 | at most 100 (stretch) | ns | extracted |
-| switch_vc_peak | switchover | vc_switch_peak_v | 1.323 | at most 1.6 | V | extracted |
-| s21_tempco | tempco | s21_drift_db | 0.4478 | at most 1.5 | dB | extracted |
+| match_gain | match | s21_delta_db | 0.2476 (worst of 30 samples) | at most 1 | dB | extracted |
+| match_phase | match | s21_delta_deg | 1.531 (worst of 30 samples) | at most 10 | deg | extracted |
+| match_gain_dir_levels | match | s21_delta_db | 0.2475 (worst of 30 samples) | at most 1 | dB | extracted |
+| match_phase_dir_levels | match | s21_delta_deg | 1.531 (worst of 30 samples) | at most 10 | deg | extracted |
+| model_s21 | model | s21_error_db | 0.2394 | at most 0.5 | dB | extracted |
+| model_gain | model | model_s21_min_db | 16.14 | at least 9 | dB | extracted |
+| nf_fwd | noise | nf_fwd_db | 6.599 | at most 6 (stretch) | dB | extracted |
+| nf_rev | noise | nf_rev_db | 6.594 | at most 6 (stretch) | dB | extracted |
+| overdrive_margin | overdrive | overdrive_margin_db | 7.255 | at least 6 | dB | extracted |
+| s21_fwd | sparam | s21_fwd_db | 16.38 | at least 9 | dB | extracted |
+| s21_rev | sparam | s21_rev_db | 16.41 | at least 9 | dB | extracted |
+| flat_fwd | sparam | ripple_fwd_db | 0.3716 | at most 3 | dB | extracted |
+| flat_rev | sparam | ripple_rev_db | 0.3733 | at most 3 | dB | extracted |
+| s11_fwd | sparam | s11_fwd_db | -14.19 | at most -7 | dB | extracted |
+| s22_fwd | sparam | s22_fwd_db | -16.64 | at most -7 | dB | extracted |
+| s11_rev | sparam | s11_rev_db | -14.17 | at most -7 | dB | extracted |
+| s22_rev | sparam | s22_rev_db | -16.67 | at most -7 | dB | extracted |
+| s12_fwd | sparam | s12_fwd_db | -75.74 | at most -30 | dB | extracted |
+| s12_rev | sparam | s12_rev_db | -75.76 | at most -30 | dB | extracted |
+| k_fwd | sparam | k_fwd_min | 3.318 | at least 1 |  | extracted |
+| k_rev | sparam | k_rev_min | 3.308 | at least 1 |  | extracted |
+| idd | supply | idd_ma | 29.32 | at most 64 | mA | extracted |
+| iref_headroom | supply | iref_headroom_v | 0.3265 | at least 0.15 | V | extracted |
+| mirror_error_dir_levels | supply | mirror_error_pct | 0.5702 | at most 6 | % | extracted |
+| switchover | switchover | settle_ns | 17 | at most 100 (stretch) | ns | extracted |
+| switch_vc_peak | switchover | vc_switch_peak_v | 1.321 | at most 1.6 | V | extracted |
+| s21_tempco | tempco | s21_drift_db | 0.2152 | at most 1.5 | dB | extracted |
+| unit_current | units | unit_error_pct | 0.5895 | at most 3 | % | extracted |
 <!-- end of results -->
 
 ## Use
@@ -74,6 +76,7 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 | `make crossings` | runs the shortest benches once at the corner crossings outside CI |
 | `make touchstone` | runs the sparam bench at the four corners, three at once, and copies its Touchstone files to `build/touchstone/` (for example `cauda_tt_fwd.s2p`) |
 | `make plots` | does what `make touchstone` does, runs the noise bench at the four corners and the switchover bench at typical, and writes their plots in `doc/` |
+| `make risers` | extracts the core with wiring resistance and prints each inductor node's riser resistance, from its pin to the devices it feeds |
 | `make model` | compiles the Verilog-A model `model/cauda.va` with OpenVAF into `build/model/cauda.osdi` |
 | `make model-table` | fits the model and runs it beside the transistors at the four corners, and writes the agreement table in `doc/` |
 | `make rows` | tabulates every row of the last `signoff run signoff/cauda.toml` at typical and at its worst corner for the datasheet |
