@@ -61,7 +61,7 @@ the two directions differ only by mismatch.
 
 The iref pin expects the current of a constant-gm bias generator, which
 rises with absolute temperature. Each unit's gm then holds over temperature,
-and S21 at 10 GHz changes by at most 0.65 dB from -20 to 85 C (tempco bench,
+and S21 at 10 GHz changes by at most 0.37 dB from -20 to 85 C (tempco bench,
 slow_cold, extracted). The benches draw it from a PMOS mirror on VDD.
 
 Performance over corners
@@ -291,6 +291,11 @@ The block decks bias their cell from a bias cell that only that block
 loads, which leaves the bias lines a few millivolts above the core's. The
 fit therefore moves each transfer term to the core's bias-line voltage,
 interpolating between the two reference levels.
+
+The agreement table below and the compression sweep after it were made on
+the previous drawn core, before its ground grid, and were not rerun on this
+one. On this core the model's error is 0.24 dB at tt and 0.34 dB at
+slow_hot (model bench, ``signoff run signoff/cauda.toml``).
 
 .. include:: model_figures.inc
 
@@ -525,43 +530,43 @@ Bias
    * - iref (mA)
      - 2.01
      - 1.63
-     - 2.36
+     - 2.35
      - 1.72
    * - unit current (mA)
-     - 0.503
-     - 0.403
-     - 0.569
-     - 0.439
+     - 0.506
+     - 0.404
+     - 0.594
+     - 0.429
    * - mirror error (%)
+     - +0.6
+     - -0.6
+     - +0.8
      - +0.1
-     - -1.0
-     - -3.6
-     - +2.3
    * - on line (V)
      - 0.869
-     - 0.906
-     - 0.849
-     - 0.887
+     - 0.907
+     - 0.853
+     - 0.886
    * - iref headroom to VDD (V)
      - 0.33
      - 0.23
      - 0.28
      - 0.37
    * - line rise, 10 to 90% (ns)
-     - 8.2
-     - 9.4
-     - 8.5
-     - 9.5
+     - 8.4
+     - 9.6
+     - 8.6
+     - 9.7
    * - line fall, 90 to 10% (ns)
      - 11.1
      - 10.4
-     - 12.2
-     - 10.4
+     - 12.3
+     - 10.5
    * - collector rise at a DIR change (V)
      - 0.113
      - 0.094
-     - 0.112
-     - 0.108
+     - 0.117
+     - 0.107
 
 Two inverters buffer DIR, so the four switch and clamp gates swing rail to
 rail from one threshold. The PMOS line switches are 108/0.13 um in 12

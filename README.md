@@ -93,15 +93,15 @@ The sign-off tool `signoff` is required, as are ngspice 45, xschem, Magic, netge
 | rfa, rfb | RF, 50 ohm, DC-blocked on chip | 7 to 13 GHz |
 | dir | CMOS input, static, buffered in the bias cell | 0 forward (rfa to rfb), 1 reverse, up to 0.3 V inside either rail |
 | iref | reference current into the pin, proportional to absolute temperature | 2.0 mA at 27 C (1.69 mA at -20 C, 2.38 mA at 85 C) from a PMOS source on VDD |
-| vdd | supply | 1.14 to 1.26 V |
-| vss | ground | |
+| vdd | supply, TopMetal2 pins on the top and bottom edges of the core, which the level above joins | 1.14 to 1.26 V |
+| vss | ground, TopMetal2 pins on all four edges of the core, which the level above joins | |
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | xschem schematics of the leaf cells: bdcell, boost, bias, term, dcblock, decap |
-| `layout/` | one Magic Tcl script for each leaf and for the core, the kit devices they place, and the layout picture |
+| `layout/` | one Magic Tcl script for each leaf and for the core, the kit devices they place, the layout picture and the riser resistance of the extraction |
 | `src/` | hand-written SPICE levels: core, cauda and the inductor model ind |
 | `benches/` | ngspice testbenches, one per figure group, the shared fixture and sources, and the crossing corners |
 | `meas/` | Python that reduces the bench output to figures, run as each bench's post, and draws the plots |
