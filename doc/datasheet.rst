@@ -403,7 +403,7 @@ resistance the worst unit misses the 3% row at slow_cold and slow_hot, and
 the ripple misses 3 dB at both slow corners (3.13 dB forward, 3.17 dB
 reverse at slow_hot). Both stay on the pending list. Each inductor node's
 riser is at most 0.40 ohm from its pin to the devices it feeds (``make
-risers``, tt extraction).
+risers``).
 
 Absolute maximum input
 ----------------------

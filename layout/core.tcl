@@ -189,13 +189,15 @@ both m3 [expr {$x_feed - 1.5}] [expr {$y_jog - 1}] [expr {$x_feed + 1.5}] [expr 
 both via3 [expr {$x_feed - 1.3}] [expr {$y_m + 6.2}] [expr {$x_feed + 1.3}] [expr {$y_m + 7.8}]
 
 # Ground grid. Every leaf lands its vss on a TopMetal1 strip, which TopVia2
-# joins to TopMetal2 straps. Straps are at most 26 um wide, so that no
+# joins to TopMetal2 straps. Currents are at fast_hot with every unit on
+# (44 mA in all), against 16 mA/um for TopMetal2 and 10 mA a TopVia2 cut;
+# each strip joint has tens of cuts. Straps are at most 26 um wide, so that no
 # TopMetal2 needs a slit (30 um).
 # Band M: one strap along the bottom of the gain cells carries their 12 to
 # 20 mA of emitter current to the straps of bands B and T.
 set bar_high [expr {$y_m + 26}]
 set x_bar [expr {$x_a1 - 3}]
-both m7 $x_bar $y_m 0 $bar_high
+both m7 $x_bar $y_m 0 $bar_high                     ;# 44 mA at most, 1.7 mA/um
 foreach x [list $x_a1 $x_a2] {
     topvia [expr {$x + 0.5}] $y_m [expr {$x + $width(bdcell) - 0.5}] [expr {$y_m + 4.5}]
 }
@@ -204,7 +206,7 @@ topvia [expr {$x_boost + 0.5}] $y_m -0.5 [expr {$y_m + 3}]
 # The reference's ground: one 20 um strap from the bias cell's vss strip up
 # to the band M strap under the boost. Nothing else returns through it, so
 # the reference sees the ground of the gain units.
-both m7 -10 $y_b 0 $y_m
+both m7 -10 $y_b 0 $y_m                              ;# 2.6 mA, 0.13 mA/um
 topvia -10 $y_b 0 [expr {$y_b + 3}]
 
 # Band B: straps from band M down over the inner-line termination to the
@@ -217,7 +219,7 @@ set straps [list [expr {$x_tia + 2}] [expr {$x_tia + 28}] \
     [expr {$x_ia0 + $half + 32}] $strap_right]
 foreach {x1 x2} $straps {
     if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
-    both m7 $x1 0 $x2 $y_m
+    both m7 $x1 0 $x2 $y_m                           ;# 11 mA at most, 0.4 mA/um
     topvia $x1 $tia_rail $x2 [expr {$tia_rail + 3}]
 }
 
@@ -238,7 +240,7 @@ set straps [list [expr {$x_toa + 2}] [expr {$x_toa + 28}] \
 foreach {x1 x2} $straps {
     if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
     set y1 [expr {$x1 < $x_dca + $width(dcblock) + 2 ? $link_low : $bar_high - 1}]
-    both m7 $x1 $y1 $x2 $y_top
+    both m7 $x1 $y1 $x2 $y_top                       ;# 11 mA at most, 0.4 mA/um
     topvia $x1 $toa_rail $x2 [expr {$toa_rail + 3}]
 }
 both m7 $x_left $link_low $columns_left [expr {$link_low + 6}]
@@ -266,7 +268,7 @@ foreach {x1 x2} [list $x_inner [expr {$x_inner + 26}] [expr {$x_inner + 29}] -1.
 set bias_top [expr {$y_b + $height(bias)}]
 set vdd_x1 [expr {$x_x - $half - 26 - 5}]
 set vdd_x2 [expr {$x_x - $half - 5}]
-both m7 $vdd_x1 0 $vdd_x2 $bias_top
+both m7 $vdd_x1 0 $vdd_x2 $bias_top                  ;# under 1 mA
 topvia $vdd_x1 [expr {$bias_top - 3}] $vdd_x2 $bias_top
 
 # label the ports in the order of the core's subcircuit
