@@ -62,15 +62,15 @@ the two directions differ only by mismatch.
 The iref pin expects the current of a constant-gm bias generator, which
 rises with absolute temperature. Each unit's gm then holds over temperature,
 and S21 at 10 GHz changes by at most 0.37 dB from -20 to 85 C (tempco bench,
-slow_cold, extracted). The benches draw it from a PMOS mirror on VDD.
+slow_cold, capacitance extraction). The benches draw it from a PMOS mirror on VDD.
 
 Performance over corners
 ------------------------
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.14 V, -20 C),
 slow_hot (ss, wcs, 1.14 V, 85 C) and fast_cold (ff, bcs, 1.26 V, -20 C). The
-figures below are from ``signoff run signoff/cauda.toml`` on the extracted
-core. Rows with mismatch give the worst of 30 samples at each corner. Where
+figures below are from ``signoff run signoff/cauda.toml`` on the core
+extracted with wiring capacitance. Rows with mismatch give the worst of 30 samples at each corner. Where
 the two directions differ, the table gives the worse one.
 
 .. list-table::
@@ -218,7 +218,7 @@ outer line A (noise bench, post.log, five largest devices).
 .. image:: compress_tt.png
 
 Both plots are written by ``make sim`` (``meas/plot.py``) from the sparam
-and compress benches at tt on the extracted core.
+and compress benches at tt on the core extracted with wiring capacitance.
 
 .. image:: sparam_corners.png
 
@@ -227,7 +227,7 @@ and compress benches at tt on the extracted core.
 .. image:: switchover_tt.png
 
 These three plots are written by ``make plots`` from runs without mismatch
-on the extracted core, of the sparam and noise benches at the four corners
+on the previous core extracted with wiring capacitance, of the sparam and noise benches at the four corners
 and of the switchover bench at tt. They were made on the previous drawn
 core, before its ground grid, and were not rerun on this one, whose S21 at
 10 GHz lies 0.4 dB lower at tt (sparam bench, capacitance extraction). The switchover plot gives the
@@ -308,8 +308,9 @@ both directions. Failed points are listed under the table.
 .. image:: model_sweep.png
 
 The model's output P1dB at 10 GHz is -3.3 dBm (``make sweep``, model fitted
-by the model bench at tt on the extracted core), about 1.3 dB earlier than
-the transistors, which reach -2.0 dBm (compress bench, tt, extracted). Its law limits the
+by the model bench at tt on the previous core extracted with wiring
+capacitance), about 1.3 dB earlier than
+the transistors, which reach -2.0 dBm (compress bench, tt, previous core, capacitance extraction). Its law limits the
 current of each device and leaves out the collector swing.
 
 Schematic and extracted core
@@ -325,7 +326,8 @@ netlist). The padding capacitors have not yet been cut to give the
 capacitance back, and the resistive loss is described under design failures.
 ``make compare`` tabulates the schematic against the capacitance extraction
 at every corner; it was not rerun on this core. Without mismatch the forward
-and reverse S21 at 10 GHz of the extracted core differ by at most 0.1 dB
+and reverse S21 at 10 GHz of the core extracted with wiring resistance
+differ by at most 0.03 dB
 (row ``core_drawn_match`` of the core's own configuration), which is the
 asymmetry of the drawn layout alone.
 
@@ -457,7 +459,7 @@ reference.
      - Current
      - Coupling
      - Base resistor
-     - Gm at 10 GHz (tt, extracted)
+     - Gm at 10 GHz (tt, previous leaves, capacitance extraction)
    * - inward
      - 12
      - 6 mA
@@ -522,7 +524,7 @@ Bias
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bias bench, extracted leaves)
+   * - Figure (bias bench, leaves extracted with wiring capacitance)
      - tt
      - slow_cold
      - slow_hot

@@ -381,3 +381,22 @@ Fix
    None yet. Wider pins, or Metal3 and Metal4 in parallel under them, need
    the core's riser landings to move with them. The item stays on the
    pending list.
+
+Leaf strips that opened and shorted nets
+----------------------------------------
+
+Seen
+   The first term with its TopMetal1 strip failed LVS with its MIM bottom
+   plates cut off from vss, and the first decap with its strips failed LVS
+   with vdd shorted to vss (signoff's LVS of each leaf configuration).
+
+Cause
+   The term's MIMs moved up 2 um to make room for the strip, which left a
+   gap between the Metal5 rail and the bottom plates. In the decap the vss
+   stacks were placed in windows computed from the wrong column, which
+   overlapped the Metal3 vdd plates.
+
+Fix
+   The term's Metal5 rail reaches up under the MIMs, and the decap's
+   windows lie between one column's plate and the next. Both leaves pass
+   DRC and LVS.
