@@ -130,10 +130,15 @@ rows:
 	  "signoff run signoff/cauda.toml" doc/rows.inc
 
 # Extract the core with wiring resistance and print each inductor node's
-# riser resistance, pin to the devices it feeds
+# riser resistance, pin to the devices it feeds, then extract the leaves
+# the same way and print each capacitor plate's stack to its line pin, each
+# coupling capacitor's path to its bases and each emitter's landing
+RC_LEAVES := bdcell boost bias
 risers: setup netlist layout
 	signoff extract signoff/core.toml core
 	python3 layout/risers.py build/extracted/core.spice
+	signoff extract layout/rc.toml $(RC_LEAVES)
+	python3 layout/stacks.py $(foreach leaf,$(RC_LEAVES),$(leaf) build/extracted/$(leaf).spice)
 
 # Unit tests, then every sign-off configuration in full
 test: setup netlist layout model

@@ -76,7 +76,7 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 | `make crossings` | runs the shortest benches once at the corner crossings outside CI |
 | `make touchstone` | runs the sparam bench at the four corners, three at once, and copies its Touchstone files to `build/touchstone/` (for example `cauda_tt_fwd.s2p`) |
 | `make plots` | does what `make touchstone` does, runs the noise bench at the four corners and the switchover bench at typical, and writes their plots in `doc/` |
-| `make risers` | extracts the core with wiring resistance and prints each inductor node's riser resistance, from its pin to the devices it feeds |
+| `make risers` | extracts the core with wiring resistance and prints each inductor node's riser resistance, from its pin to the devices it feeds, then extracts bdcell, boost and bias the same way and prints each capacitor plate's stack to its line pin, each coupling capacitor's path to its bases and each emitter's landing on its ballast, against their budgets |
 | `make model` | compiles the Verilog-A model `model/cauda.va` with OpenVAF into `build/model/cauda.osdi` |
 | `make model-table` | fits the model and runs it beside the transistors at the four corners, and writes the agreement table in `doc/` |
 | `make rows` | tabulates every row of the last `signoff run signoff/cauda.toml` at typical and at its worst corner for the datasheet |
