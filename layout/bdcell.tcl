@@ -27,6 +27,17 @@ set landing_m4 5.76
 set landing_m5 5.9
 set cpi_y 6.7
 
+# Inner pin and the inward collector strap above it: 5 um of Metal3 for the
+# 9.6 mA of the twelve inward units (12 at 0.8 mA, 1.9 mA/um)
+set inner_half 2.5
+
+# Base taps: bi rises on Metal3 at the left of the inward rows, bo on Metal4
+# at the right of the outward row; each tap is a pad with arrays of cuts
+set bi_left 8.7
+set bi_right 10.85
+set bo_left 45.2
+set bo_right 48.5
+
 # Ground plane and rails
 # The Metal3 plane keeps the wide-metal space from other nets, and the
 # rails keep rail_gap from the collector buses to hold down the sidewall
@@ -63,6 +74,14 @@ proc stack {x1 y1 x2 y2 pads vias} {
     foreach via $vias {rect $via $x1 $y1 $x2 $y2}
 }
 
+# Paint metals over a box and arrays of vias inset 0.06 um for the endcaps
+proc sheet {layers vias x1 y1 x2 y2} {
+    foreach layer $layers {rect $layer $x1 $y1 $x2 $y2}
+    foreach via $vias {
+        rect $via [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    }
+}
+
 # Place a device cell with its origin at x y
 proc place {cell x y} {
     box values $x $y $x $y
@@ -71,11 +90,17 @@ proc place {cell x y} {
 }
 
 # Place a unit with its ballast below and its emitter strap on Metal2
+# The strap (0.8 mA) lands on the ballast's top contact row through a
+# landing of Metal1 and Metal2, 4.4 x 0.86 um, with an array of 20 Via1
+# cuts (0.04 mA a cut): the Metal1 of the contact row grows up to the
+# ring's tie row less its space. bias.tcl draws its reference units the same.
 proc unit {u v} {
     place npn13G2 $u $v
     place rppd_w4u5_l0u5 [expr {$u - 2.25}] [expr {$v - 4.75}]
-    rect m2 [expr {$u - 0.6}] [expr {$v - 4.12}] [expr {$u + 0.6}] [expr {$v - 0.785}]
-    rect via1 [expr {$u - 0.6}] [expr {$v - 4.12}] [expr {$u + 0.6}] [expr {$v - 3.82}]
+    rect m2 [expr {$u - 0.6}] [expr {$v - 4.1}] [expr {$u + 0.6}] [expr {$v - 0.785}]
+    rect m1 [expr {$u - 2.23}] [expr {$v - 4.12}] [expr {$u + 2.23}] [expr {$v - 3.24}]
+    rect m2 [expr {$u - 2.2}] [expr {$v - 4.1}] [expr {$u + 2.2}] [expr {$v - 3.24}]
+    rect via1 [expr {$u - 2.14}] [expr {$v - 4.05}] [expr {$u + 2.14}] [expr {$v - 3.29}]
     rect via1 [expr {$u - 2.1}] [expr {$v + 1.06}] [expr {$u + 2.1}] [expr {$v + 1.85}]
 }
 
@@ -133,12 +158,9 @@ proc rail {slots v below} {
 # drawn, because erasing Metal3 would also take the vias of bi and inner.
 rect m3 $plane_left 0 $plane_right [expr {$row_out - 4.36}]
 set hole_top [expr {$row_in_2 + 2.9 + $wide_space}]
-clear m3 [expr {$centre - 1.5 - $wide_space}] 0 [expr {$centre + 1.5 + $wide_space}] $hole_top
-clear m3 [expr {$bi_x - 0.5 - $wide_space}] [expr {$row_in_1 - 1.9 - $wide_space}] \
-    [expr {$bi_x + 0.5 + $wide_space}] [expr {$row_out - 10.1 + $wide_space}]
-clear m3 $plane_left [expr {8.2 - $wide_space}] [expr {$bi_x + 0.5 + $wide_space}] [expr {9.1 + $wide_space}]
-clear m3 [expr {37.84 - $wide_space}] [expr {$row_in_2 + 1.31 - $wide_space}] [expr {38.66 + $wide_space}] \
-    [expr {$row_in_2 + 2.13 + $wide_space}]
+clear m3 [expr {$centre - $inner_half - $wide_space}] 0 [expr {$centre + $inner_half + $wide_space}] $hole_top
+clear m3 [expr {$bi_left - $wide_space}] [expr {$row_in_1 - 1.9 - $wide_space}] \
+    [expr {$bi_right + $wide_space}] [expr {$row_in_2 + 0.6 + $wide_space}]
 
 # Keep the plane off the inward collector buses but for four bridges
 # Each bridge carries up to 0.65 mA with one device on, 1.3 mA (0.65 mA/um)
@@ -156,14 +178,17 @@ foreach v [list $row_in_1 $row_in_2] bridges {{14.95 20.75 32.35 38.15} {14.95 2
 rect m2 0 0 $width 3.0
 
 # Draw the inward device as two rows of six, base tapped at the left
+# Each row's base bus widens at the tap into a pad under the bi riser, with
+# 20 cuts of Via1 and of Via2.
 foreach v [list $row_in_1 $row_in_2] {
-    row $in_slots $v [expr {$bi_x - 0.5}] [expr {[lindex $in_slots end-1] + 1.85}]
-    stack [expr {$bi_x - 0.5}] [expr {$v - 1.9}] [expr {$bi_x + 0.5}] [expr {$v - 1.02}] {} {via1 via2}
+    row $in_slots $v $bi_left [expr {[lindex $in_slots end-1] + 1.85}]
+    sheet {m1 m2 m3} {via1 via2} $bi_left [expr {$v - 1.9}] $bi_right [expr {$v + 0.6}]
 }
 
 # Draw the outward device as one row of seven, base tapped at the right
-row $out_slots $row_out [expr {[lindex $out_slots 1] - 1.85}] [expr {$bo_x + 0.5}]
-stack [expr {$bo_x - 0.5}] [expr {$row_out - 1.9}] [expr {$bo_x + 0.5}] [expr {$row_out - 1.02}] {} {via1 via2 via3}
+# The tap is a pad up to Metal4 with 35 cuts of Via1, Via2 and Via3.
+row $out_slots $row_out [expr {[lindex $out_slots 1] - 1.85}] $bo_right
+sheet {m1 m2 m3 m4} {via1 via2 via3} $bo_left [expr {$row_out - 1.9}] $bo_right [expr {$row_out + 0.6}]
 
 # Draw the rails of the second inward row (4.8 mA) and the outward row
 # (5.6 mA), each handing its units down to the plane where they sit
@@ -185,15 +210,12 @@ rect m2 1.94 0 8.41 [expr {$row_out - 4.36}]
 rect m2 43.49 0 51.01 [expr {$row_out - 4.36}]
 
 # Join the straps and rails to the plane
-foreach {x1 x2} {2.35 8.0} {
-    rect via2 $x1 0.05 $x2 [expr {8.2 - $wide_space - 0.05}]
-    rect via2 $x1 [expr {9.1 + $wide_space + 0.05}] $x2 [expr {$row_out - 4.41}]
-}
+rect via2 2.35 0.05 8.0 [expr {$row_out - 4.41}]
 rect via2 43.54 0.05 50.65 [expr {$row_out - 4.41}]
-set bi_hole_left [expr {$bi_x - 0.5 - $wide_space - 0.05}]
-set bi_hole_right [expr {$bi_x + 0.5 + $wide_space + 0.05}]
-set inner_hole_left [expr {$centre - 1.5 - $wide_space - 0.05}]
-set inner_hole_right [expr {$centre + 1.5 + $wide_space + 0.05}]
+set bi_hole_left [expr {$bi_left - $wide_space - 0.05}]
+set bi_hole_right [expr {$bi_right + $wide_space + 0.05}]
+set inner_hole_left [expr {$centre - $inner_half - $wide_space - 0.05}]
+set inner_hole_right [expr {$centre + $inner_half + $wide_space + 0.05}]
 set y1 [expr {$row_in_1 + 2.9 + $rail_gap + 0.05}]
 set y2 [expr {$row_in_2 - 4.41}]
 rect via2 $bi_hole_right $y1 $inner_hole_left $y2
@@ -207,40 +229,133 @@ rect via2 8.0 [expr {$row_in_2 + 2.9 + $rail_gap + 0.05}] 43.54 [expr {$row_out 
 rect via2 8.0 0.05 $inner_hole_left 2.95
 rect via2 $inner_hole_right 0.05 43.54 2.95
 rect m4 0 0 $width $landing_m4
-clear m4 [expr {$centre - 1.74}] 0 [expr {$centre + 1.74}] $landing_m4
+clear m4 [expr {$centre - $inner_half - 0.24}] 0 [expr {$centre + $inner_half + 0.24}] $landing_m4
 rect via3 [expr {$plane_left + 0.05}] 0.05 $bi_hole_left [expr {$landing_m4 - 0.05}]
 rect via3 $bi_hole_left 0.05 $bi_hole_right [expr {$row_in_1 - 1.9 - $wide_space - 0.05}]
 rect via3 $bi_hole_right 0.05 $inner_hole_left [expr {$landing_m4 - 0.05}]
 rect via3 $inner_hole_right 0.05 [expr {$plane_right - 0.05}] [expr {$landing_m4 - 0.05}]
 rect m5 0 0 $width $landing_m5
-rect via4 0.05 0.05 [expr {$centre - 1.79}] [expr {$landing_m4 - 0.05}]
-rect via4 [expr {$centre + 1.79}] 0.05 [expr {$width - 0.05}] [expr {$landing_m4 - 0.05}]
+rect via4 0.05 0.05 [expr {$centre - $inner_half - 0.29}] [expr {$landing_m4 - 0.05}]
+rect via4 [expr {$centre + $inner_half + 0.29}] 0.05 [expr {$width - 0.05}] [expr {$landing_m4 - 0.05}]
 rect m6 0 0 $width $strip_top
 rect via5 0.32 0.32 [expr {$width - 0.32}] [expr {$strip_top - 0.32}]
 
 # Take the inward collectors down to the inner pin
-rect m3 [expr {$centre - 1.5}] 0 [expr {$centre + 1.5}] [expr {$row_in_2 + 2.9}]
+# The strap takes row 2's 4.8 mA down to row 1 and both rows' 9.6 mA on to
+# the pin, on 5 um of Metal3 (1.9 mA/um), in a hole of the plane 6.2 um
+# wide. Each row's collector bus joins it through 40 Via2 cuts (0.12 mA a
+# cut).
+rect m3 [expr {$centre - $inner_half}] 0 [expr {$centre + $inner_half}] [expr {$row_in_2 + 2.9}]
 foreach v [list $row_in_1 $row_in_2] {
-    rect via2 [expr {$centre - 1.45}] [expr {$v + 1.05}] [expr {$centre + 1.45}] [expr {$v + 2.85}]
+    rect via2 [expr {$centre - $inner_half + 0.05}] [expr {$v + 1.05}] \
+        [expr {$centre + $inner_half - 0.05}] [expr {$v + 2.85}]
 }
 
 # Take the outward collectors up to the outer pin
-# The via2 tap sits beside the pin square, because Magic trims a pin label
-# that covers a via.
-rect m3 [expr {$centre - 1.5}] [expr {$row_out + 1.0}] [expr {$centre + 1.5}] $height
-rect m3 21.3 [expr {$row_out + 1.0}] [expr {$centre - 1.5}] [expr {$row_out + 3.1}]
-rect via2 21.35 [expr {$row_out + 1.05}] 24.95 [expr {$row_out + 2.85}]
+# The collector bus (5.6 mA) rises through 84 Via2 cuts (0.07 mA a cut)
+# into a Metal3 hub 4.6 um tall (1.2 mA/um) that runs into the 3 um pin
+# (1.9 mA/um). The vias stay beside the pin square, because Magic trims a
+# pin label that covers a via.
+set hub_left 15.0
+set hub_right [expr {$centre - 1.55}]
+set hub_low [expr {$row_out - 0.4}]
+set hub_high 32.6
+rect m3 $hub_left $hub_low [expr {$centre + 1.5}] $hub_high
+rect m3 [expr {$centre - 1.5}] $hub_low [expr {$centre + 1.5}] $height
+rect via2 [expr {$hub_left + 0.1}] [expr {$row_out + 1.05}] [expr {$hub_right - 0.1}] [expr {$row_out + 2.85}]
 
 # Run bi up from both base taps to CCI
-rect m3 [expr {$bi_x - 0.5}] [expr {$row_in_1 - 1.9}] [expr {$bi_x + 0.5}] [expr {$row_out - 10.1}]
+# The riser is 0.95 um of Metal3 beside the first row's collector bus and
+# 2.15 um above it.
+rect m3 $bi_left [expr {$row_in_1 - 1.9}] [expr {$bi_x + 0.5}] [expr {$row_in_2 - 1.9}]
+rect m3 $bi_left [expr {$row_in_1 + 3.2}] $bi_right [expr {$row_in_2 - 1.9}]
 
-# Place RBI between the bias_in track and bi
-place rppd_w0u595_l0u5 1.0 7.3
-rect m1 1.0 6.6 1.6 7.17
-stack 1.0 6.6 1.6 7.17 {m2 m3} {via1 via2 via3}
-rect m1 1.0 7.93 1.6 8.9
-stack 1.0 8.3 1.6 8.9 {m2} {via1 via2}
-rect m3 0.9 8.2 [expr {$bi_x + 0.5}] 9.1
+# Place the capacitors over the rows
+# A Via4 must stay 0.81 um from the MIM edge, so each bottom plate leaves
+# through a Metal5 tab and each top plate through a TopMetal1 tab onto its
+# own Metal5 island, and every stack is an array.
+
+# CCI: bottom plate onto bi
+# The bottom plate's tab below the square comes down through 80 Via4 cuts
+# onto a Metal4 pad, and 16 Via3 cuts take it to the second row's tap. The
+# pad is the base node: RBI hangs from it, and the label bi on it roots
+# Magic's resistance network of the net there. Magic lumps every base at
+# that root; without the label it would root at RBI's end, behind RBI's
+# contact.
+place cmim_12u86 0.9 [expr {$row_out - 9.2}]
+set tab_low [expr {$row_in_2 - 1.6}]
+rect m5 0.9 $tab_low $bi_right [expr {$row_out - 9.7}]
+rect via4 1.0 [expr {$tab_low + 0.1}] [expr {$bi_right - 0.06}] [expr {$row_out - 10.05}]
+rect m4 0.9 [expr {$tab_low - 0.8}] $bi_right [expr {$row_out - 9.95}]
+rect via3 [expr {$bi_left + 0.06}] [expr {$tab_low + 0.1}] [expr {$bi_right - 0.06}] [expr {$row_out - 10.05}]
+
+# CCI and CPO: top plates to outer
+# A TopMetal1 bar joins both plates over a Metal5 island beside CCI, and
+# arrays of 33 TopVia1 cuts and 189 Via4 and Via3 cuts take it down onto
+# the hub.
+set bar_low [expr {$row_out - 0.2}]
+set bar_high [expr {$row_out + 3.0}]
+rect m6 13.0 $bar_low 30.0 $bar_high
+rect m5 $hub_left $hub_low $hub_right $hub_high
+rect via5 [expr {$hub_left + 0.1}] [expr {$bar_low + 0.32}] [expr {$hub_right - 0.1}] [expr {$bar_high - 0.32}]
+rect m4 $hub_left $hub_low $hub_right $hub_high
+rect via4 [expr {$hub_left + 0.1}] [expr {$hub_low + 0.1}] [expr {$hub_right - 0.1}] [expr {$hub_high - 0.1}]
+rect via3 [expr {$hub_left + 0.1}] [expr {$hub_low + 0.1}] [expr {$hub_right - 0.1}] [expr {$hub_high - 0.1}]
+
+# CPO: bottom plate down to the outward rail
+# It hangs from the top edge, so that a smaller square keeps its overlap
+# with the bar.
+set cpo_y [expr {$row_out + 3.7 - $cpo_size}]
+place $cpo_cell 29.1 $cpo_y
+rect m5 30.0 [expr {$row_out - 5.65}] 30.8 [expr {$cpo_y - 0.5}]
+stack 30.1 [expr {$row_out - 5.55}] 30.7 [expr {$row_out - 5.25}] {m4} {via4 via3}
+
+# CCO: bottom plate onto bo
+# A Metal5 tab above the square comes down through 42 Via4 cuts onto a
+# Metal4 pad that runs up to the outward row's base tap. The pad is the base
+# node: RBO hangs from it, and the label bo on it roots Magic's network of
+# the net there, as bi's does.
+place cmim_7u25 39.5 [expr {$row_in_2 - 4.4}]
+rect m5 $bo_left [expr {$row_in_2 + 3.1}] $bo_right [expr {$row_out - 3.9}]
+rect via4 [expr {$bo_left + 0.06}] [expr {$row_out - 6.8}] [expr {$bo_right - 0.06}] [expr {$row_out - 4.0}]
+rect m4 $bo_left [expr {$row_out - 6.9}] $bo_right [expr {$row_out + 0.6}]
+rect m4 $bo_right [expr {$row_out - 6.9}] 52.0 [expr {$row_out - 5.1}]
+
+# CPI and CCO: top plates to inner
+# CPI keeps its right edge and sits above the strip by the TopMetal1 space,
+# and the kit draws the plate's TopMetal1 up to 0.02 um outside a small
+# square, which cpi_y allows for. A TopMetal1 spine over the inner strap,
+# the TopMetal1 space clear of CPI's plate, takes CPI's tab and CCO's, and
+# 39 TopVia1 cuts take it onto a Metal5 island. Via4 (155 cuts) and Via3
+# (196 cuts) take it down to the strap between the bias tracks and above
+# them.
+set cpi_x [expr {24.1 - $cpi_size}]
+place $cpi_cell $cpi_x $cpi_y
+rect m5 [expr {$cpi_x - 0.6}] [expr {$landing_m5 - 0.2}] [expr {$cpi_x + $cpi_size + 0.6}] 7.0
+set spine_left 25.5
+set spine_right 29.4
+rect m6 23.0 8.0 $spine_right 13.0
+rect m6 $spine_left 8.0 $spine_right 19.6
+rect m6 $spine_left 16.0 40.6 19.6
+rect m5 25.0 8.0 29.0 20.0
+rect via5 25.82 8.4 28.9 19.1
+foreach {low high} {8.3 9.7 12.3 20.0} {
+    rect m4 [expr {$centre - $inner_half + 0.05}] $low 29.0 $high
+    rect via4 25.06 [expr {$low + 0.06}] 28.94 [expr {$high - 0.06}]
+    rect via3 [expr {$centre - $inner_half + 0.11}] [expr {$low + 0.06}] 28.94 [expr {$high - 0.06}]
+}
+
+# Place RBI at the left edge, between the bias_in track and the CCI tab
+# Its bi end rises to the tab's Metal4 pad; its bias_in end runs down on
+# Metal3 beside the plane to the track.
+set rbi_y [expr {$row_in_2 - 3.3}]
+place rppd_w0u595_l0u5 1.0 $rbi_y
+rect m1 0.9 [expr {$rbi_y + 0.63}] 1.7 [expr {$tab_low + 0.2}]
+sheet {m2 m3} {via1 via2 via3} 0.9 [expr {$tab_low - 0.7}] 1.7 [expr {$tab_low + 0.2}]
+rect m1 0.9 [expr {$rbi_y - 1.1}] 1.7 [expr {$rbi_y - 0.13}]
+sheet {m2 m3} {via1 via2} 0.9 [expr {$rbi_y - 1.1}] 1.7 [expr {$rbi_y - 0.3}]
+rect m3 0.9 6.2 1.7 [expr {$rbi_y - 0.3}]
+rect via3 0.96 6.3 1.64 7.7
 
 # Place RBO beside the inward rows, between the bias_out track and bo
 place rppd_w0u5_l0u85 51.4 [expr {$row_out - 7.8}]
@@ -253,65 +368,21 @@ stack 51.35 [expr {$row_out - 6.77}] 51.95 [expr {$row_out - 6.2}] {m2} {via1 vi
 rect m3 51.3 [expr {$row_out - 6.82}] 52.0 [expr {$row_out - 5.2}]
 stack 51.35 [expr {$row_out - 5.75}] 51.95 [expr {$row_out - 5.25}] {} {via3}
 
-# Run bo on Metal4 from CCO and RBO up to the base tap, over the outward rail
-rect m4 [expr {$bo_x - 0.5}] [expr {$row_out - 5.8}] 52.0 [expr {$row_out - 5.2}]
-rect m4 [expr {$bo_x - 0.5}] [expr {$row_out - 5.8}] [expr {$bo_x + 0.5}] [expr {$row_out - 1.02}]
-
-# Place the capacitors over the rows
-# A Via4 must stay 0.81 um from the MIM edge, so each bottom plate leaves
-# through a Metal5 tab and each top plate through a TopMetal1 tab onto its
-# own Metal5 island.
-
-# CCI: bottom plate onto bi, top plate to outer
-place cmim_12u86 0.9 [expr {$row_out - 9.2}]
-rect m5 8.55 [expr {$row_out - 10.75}] 9.75 [expr {$row_out - 9.7}]
-stack [expr {$bi_x - 0.5}] [expr {$row_out - 10.65}] [expr {$bi_x + 0.5}] [expr {$row_out - 10.1}] {m4} {via4 via3}
-rect m6 12.3 [expr {$row_out + 1.7}] 15.6 [expr {$row_out + 3.34}]
-rect m5 14.6 [expr {$row_out + 2.2}] 15.3 [expr {$row_out + 2.9}]
-stack 14.64 [expr {$row_out + 2.24}] 15.26 [expr {$row_out + 2.86}] {m4} {via5 via4 via3}
-rect m3 14.5 [expr {$row_out + 2.1}] [expr {$centre - 1.5}] [expr {$row_out + 3.0}]
-
-# CPO: top plate to outer, bottom plate down to the outward rail
-# It hangs from the top edge, so that a smaller square keeps its tab. The
-# tab stays 0.6 um below the top of the square, where the kit draws the
-# plate's TopMetal1 inset by up to 0.5 um.
-set cpo_y [expr {$row_out + 3.7 - $cpo_size}]
-place $cpo_cell 29.1 $cpo_y
-rect m6 26.8 [expr {$row_out + 1.4}] 30.0 [expr {$row_out + 3.04}]
-rect m5 27.1 [expr {$row_out + 1.9}] 27.8 [expr {$row_out + 2.6}]
-stack 27.14 [expr {$row_out + 1.94}] 27.76 [expr {$row_out + 2.56}] {m4} {via5 via4 via3}
-rect m5 30.0 [expr {$row_out - 5.65}] 30.8 [expr {$cpo_y - 0.5}]
-stack 30.1 [expr {$row_out - 5.55}] 30.7 [expr {$row_out - 5.25}] {m4} {via4 via3}
-
-# CCO: top plate to inner on the second row's collector bus, bottom plate
-# onto bo
-place cmim_7u25 39.5 [expr {$row_in_2 - 4.4}]
-rect m6 37.62 [expr {$row_in_2 + 0.9}] 41.0 [expr {$row_in_2 + 2.54}]
-rect m5 37.9 [expr {$row_in_2 + 1.37}] 38.6 [expr {$row_in_2 + 2.07}]
-stack 37.94 [expr {$row_in_2 + 1.41}] 38.56 [expr {$row_in_2 + 2.03}] {m4 m3} {via5 via4 via3 via2}
-rect m5 46.25 [expr {$row_in_2 + 3.3}] 47.45 [expr {$row_out - 5.1}]
-stack [expr {$bo_x - 0.5}] [expr {$row_out - 5.75}] [expr {$bo_x + 0.5}] [expr {$row_out - 5.2}] {m4} {via4}
-
-# CPI: top plate to inner, bottom plate joined to the landing Metal5
-# It keeps its right edge and sits above the strip by the TopMetal1 space,
-# and its Via4 below stay 0.81 um from its MIM. The kit draws the plate's
-# TopMetal1 up to 0.02 um outside a small square, which cpi_y allows for.
-set cpi_x [expr {24.1 - $cpi_size}]
-place $cpi_cell $cpi_x $cpi_y
-rect m5 [expr {$cpi_x - 0.6}] [expr {$landing_m5 - 0.2}] [expr {$cpi_x + $cpi_size + 0.6}] 7.0
-rect m6 23.0 8.2 26.2 9.84
-rect m5 25.21 8.67 25.91 9.37
-stack 25.25 8.71 25.87 9.33 {m4} {via5 via4 via3}
-
 # Draw the bias tracks across the whole cell
 rect m4 0 6.0 $width 8.0
 rect m4 0 10.0 $width 12.0
+
+# Label the base nodes at the coupling capacitors' taps, clear of the vias
+box values 5.0 [expr {$tab_low - 0.35}] 6.0 [expr {$tab_low - 0.05}]
+label bi c m4
+box values [expr {$bo_x - 0.5}] [expr {$row_out - 3.8}] [expr {$bo_x + 0.5}] [expr {$row_out - 3.4}]
+label bo c m4
 
 # Label the pins in the schematic's order
 box values [expr {$centre - 1.5}] [expr {$height - 3.0}] [expr {$centre + 1.5}] $height
 label outer c m3
 port make 1
-box values [expr {$centre - 1.5}] 0 [expr {$centre + 1.5}] 3.0
+box values [expr {$centre - $inner_half}] 0 [expr {$centre + $inner_half}] 3.0
 label inner c m3
 port make 2
 box values 0 6.0 $width 8.0

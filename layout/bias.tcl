@@ -71,8 +71,11 @@ both m1 0.1 0.4 0.45 [expr {$height - 0.08}]
 both via1 0.15 0.5 0.4 2.5
 
 # Draw the reference QR as a row of gain units: four units between two
-# dummies at the pitch, ballast, strap and ground landing of the gain cells'
-# first row, so that its emitter returns match theirs.
+# dummies at the pitch, ballast, strap, emitter landing and ground landing
+# of the gain cells' first row, so that its emitter returns match theirs.
+# unit and dummy repeat bdcell.tcl's: the strap (0.8 mA) lands on the
+# ballast's top contact row through Metal1 and Metal2, 4.4 x 0.86 um, with
+# an array of 20 Via1 cuts (0.04 mA a cut).
 set row_v 7.4
 set pitch 5.8
 set slots {}
@@ -80,8 +83,10 @@ for {set k -5} {$k <= 5} {incr k 2} {lappend slots [expr {$centre + $k * $pitch 
 proc unit {u v} {
     put npn13G2 0 $u $v
     put rppd_w4u5_l0u5 0 [expr {$u - 2.25}] [expr {$v - 4.75}]
-    rect m2 [expr {$u - 0.6}] [expr {$v - 4.12}] [expr {$u + 0.6}] [expr {$v - 0.785}]
-    rect via1 [expr {$u - 0.6}] [expr {$v - 4.12}] [expr {$u + 0.6}] [expr {$v - 3.82}]
+    rect m2 [expr {$u - 0.6}] [expr {$v - 4.1}] [expr {$u + 0.6}] [expr {$v - 0.785}]
+    rect m1 [expr {$u - 2.23}] [expr {$v - 4.12}] [expr {$u + 2.23}] [expr {$v - 3.24}]
+    rect m2 [expr {$u - 2.2}] [expr {$v - 4.1}] [expr {$u + 2.2}] [expr {$v - 3.24}]
+    rect via1 [expr {$u - 2.14}] [expr {$v - 4.05}] [expr {$u + 2.14}] [expr {$v - 3.29}]
     rect via1 [expr {$u - 2.1}] [expr {$v + 1.06}] [expr {$u + 2.1}] [expr {$v + 1.85}]
 }
 proc dummy {u v} {
