@@ -77,15 +77,16 @@ compare: setup netlist layout model
 	   && echo "compare: $$1 on the $$0 done" || { echo "compare: $$1 on the $$0 failed"; exit 255; }'
 	python3 -m meas.compare signoff/cauda.toml build/signoff doc/layout_figures.inc
 
-# Run the shortest benches once at the corner crossings outside CI
+# Run the shortest benches and the overdrive bench once at the corner
+# crossings outside CI, side by side
 CROSSINGS := fast_hot slow_fastpass fast_slowpass
-CROSSING_BENCHES := sparam supply bdcell boost bias
+CROSSING_BENCHES := sparam supply overdrive bdcell boost bias
 crossings: setup netlist layout model
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  echo "crossings: $$bench at $$corner"; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-	    --out build/signoff/crossings.$$bench.$$corner || exit 1; \
-	done; done
+	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+	     --out build/signoff/crossings.$$0.$$1 >build/crossings.$$0.$$1.log 2>&1 \
+	   && echo "crossings: $$0 at $$1 done" || { echo "crossings: $$0 at $$1 failed, see build/crossings.$$0.$$1.log"; exit 255; }'
 
 # Run the bench and corner pairs read from the input, three at once and
 # without mismatch, each into build/signoff/corners.BENCH.CORNER

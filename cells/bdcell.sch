@@ -18,7 +18,7 @@ so its base-current drop tracks theirs by construction.} -560 -340 0 0 0.25 0.25
 C {sg13g2_pr/cap_cmim.sym} -200 -240 0 0 {name=CCI model=cap_cmim w=12.86e-6 l=12.86e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -200 -270 0 0 {name=l1 lab=outer}
-C {sg13g2_pr/rppd.sym} -40 -240 0 0 {name=RBI w=0.595e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rppd.sym} -40 -240 0 0 {name=RBI w=2e-6 l=2.3e-6 model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} -40 -270 0 0 {name=l2 lab=bias_in}
 N -200 -210 -200 -140 {lab=bi}
@@ -36,11 +36,11 @@ C {devices/lab_pin.sym} 180 -70 0 0 {name=l8 lab=ei[1:12]}
 C {devices/lab_pin.sym} 180 -10 0 0 {name=l9 lab=vss}
 T {inward (input stage): 12 units, 6 mA, 69 mS at 10 GHz behind the coupling divider (bdcell bench, tt); carries gain, sets the noise} 320 -170 0 0 0.25 0.25 {}
 T {CCI 250 fF (12.86u square): divider with Cpi, so the outer line sees a small, DIR-steady load} 320 -145 0 0 0.25 0.25 {}
-T {RBI 333 ohm = 4k/12 (0.595u/0.5u, 332 ohm simulated)} 320 -120 0 0 0.25 0.25 {}
+T {RBI 333 ohm = 4k/12 (2u/2.3u, 332 ohm simulated); 2u wide so that its head has six contacts, since the extraction joins the bases at its end} 320 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=CCO model=cap_cmim w=7.25e-6 l=7.25e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -200 70 0 0 {name=l10 lab=inner}
-C {sg13g2_pr/rppd.sym} -40 100 0 0 {name=RBO w=0.5e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rppd.sym} -40 100 0 0 {name=RBO w=2e-6 l=4.15e-6 model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} -40 70 0 0 {name=l11 lab=bias_out}
 N -200 130 -200 200 {lab=bo}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 180 270 0 0 {name=l17 lab=eo[1:7]}
 C {devices/lab_pin.sym} 180 330 0 0 {name=l18 lab=vss}
 T {outward (output stage): 7 units, 3.5 mA, 33 mS at 10 GHz (bdcell bench, tt); sized from the collector-peak limit} 320 170 0 0 0.25 0.25 {}
 T {CCO 80 fF (7.25u square)} 320 195 0 0 0.25 0.25 {}
-T {RBO 571 ohm = 4k/7 (0.5u/0.85u, 572 ohm simulated)} 320 220 0 0 0.25 0.25 {}
+T {RBO 571 ohm = 4k/7 (2u/4.15u, 571 ohm simulated); 2u wide, as RBI} 320 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -200 460 0 0 {name=CPO model=cap_cmim w=8.11e-6 l=8.11e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -200 430 0 0 {name=l19 lab=outer}

@@ -119,9 +119,10 @@ centre decap $y_t
 set jog_low [expr {$y_m - $gap_low + 2.5}]
 set jog_high [expr {$y_m - 2.5}]
 set half [expr {$riser / 2}]
-foreach x [list $x_oa1 $x_oa2 $x_x] {
-    both m3 [expr {$x - 1.5}] $jog_low [expr {$x + 1.5}] [expr {$y_m + 1}]
+foreach x [list $x_oa1 $x_oa2] {
+    both m3 [expr {$x - 2.5}] $jog_low [expr {$x + 2.5}] [expr {$y_m + 1}]   ;# 9.6 mA, 1.9 mA/um
 }
+both m3 [expr {$x_x - 1.5}] $jog_low [expr {$x_x + 1.5}] [expr {$y_m + 1}]
 stack [expr {$x_oa1 - $half}] $jog_low [expr {$x_oa1 + $half}] $jog_high m6
 both m6 [expr {$x_oa1 - $half}] $jog_low [expr {$column_oa1 + $half}] $jog_high
 topvia [expr {$column_oa1 - $half}] $jog_low [expr {$column_oa1 + $half}] $jog_high

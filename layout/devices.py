@@ -17,13 +17,14 @@ PCELLS = {
     # unit ballast, every gain and reference unit
     "rppd_w4u5_l0u5": ("rppd", {"w": "4.5u", "l": "0.5u", "b": "0"}),
     # bdcell base resistors and coupling, padding capacitors
-    "rppd_w0u595_l0u5": ("rppd", {"w": "0.595u", "l": "0.5u", "b": "0"}),
-    "rppd_w0u5_l0u85": ("rppd", {"w": "0.5u", "l": "0.85u", "b": "0"}),
+    "rppd_w2u_l2u3": ("rppd", {"w": "2u", "l": "2.3u", "b": "0"}),
+    "rppd_w2u_l4u15": ("rppd", {"w": "2u", "l": "4.15u", "b": "0"}),
     "cmim_12u86": ("cmim", {"w": "12.86u", "l": "12.86u"}),
     "cmim_7u25": ("cmim", {"w": "7.25u", "l": "7.25u"}),
     "cmim_8u11": ("cmim", {"w": "8.11u", "l": "8.11u"}),
     # boost base resistors
     "rppd_w0u79_l0u5": ("rppd", {"w": "0.79u", "l": "0.5u", "b": "0"}),
+    "rppd_w2u_l1u67": ("rppd", {"w": "2u", "l": "1.67u", "b": "0"}),
     # term
     "rppd_w8u_l1u27": ("rppd", {"w": "8u", "l": "1.27u", "b": "0"}),
     "cmim_57u": ("cmim", {"w": "57u", "l": "57u"}),

@@ -73,7 +73,7 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 | `make check` | installs the Python packages, builds the netlists and layouts, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints the pending list |
 | `make layout` | draws every leaf and the core from their Magic scripts into `build/layout/` |
 | `make picture` | writes the picture of the core layout in `doc/` |
-| `make crossings` | runs the shortest benches once at the corner crossings outside CI |
+| `make crossings` | runs the shortest benches and the overdrive bench once at the corner crossings outside CI, side by side |
 | `make touchstone` | runs the sparam bench at the four corners, three at once, and copies its Touchstone files to `build/touchstone/` (for example `cauda_tt_fwd.s2p`) |
 | `make plots` | does what `make touchstone` does, runs the noise bench at the four corners and the switchover bench at typical, and writes their plots in `doc/` |
 | `make risers` | extracts the core with wiring resistance and prints each inductor node's riser resistance, from its pin to the devices it feeds, then extracts bdcell, boost and bias the same way and prints each capacitor plate's stack to its line pin, each coupling capacitor's path to its bases and each emitter's landing on its ballast, against their budgets |
