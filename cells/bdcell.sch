@@ -59,12 +59,14 @@ C {devices/lab_pin.sym} 180 330 0 0 {name=l18 lab=vss}
 T {outward (output stage): 7 units, 3.5 mA, 33 mS at 10 GHz (bdcell bench, tt); sized from the collector-peak limit} 320 170 0 0 0.25 0.25 {}
 T {CCO 80 fF (7.25u square)} 320 195 0 0 0.25 0.25 {}
 T {RBO 571 ohm = 4k/7 (2u/4.15u, 571 ohm simulated); 2u wide, as RBI} 320 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -200 460 0 0 {name=CPO model=cap_cmim w=8.11e-6 l=8.11e-6 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} -200 460 0 0 {name=CPO model=cap_cmim w=5.46e-6 l=5.46e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -200 430 0 0 {name=l19 lab=outer}
 C {devices/lab_pin.sym} -200 490 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -40 460 0 0 {name=CPI model=cap_cmim w=8.11e-6 l=8.11e-6 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} -40 460 0 0 {name=CPI model=cap_cmim w=3.22e-6 l=3.22e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -40 430 0 0 {name=l21 lab=inner}
 C {devices/lab_pin.sym} -40 490 0 0 {name=l22 lab=vss}
-T {tap padding, 100 fF each (8.11u square): keeps both lines at 40 to 60 ohm in either DIR mode} 120 440 0 0 0.25 0.25 {}
+T {tap padding: each tap wants 100 fF to hold both lines at 40 to 60 ohm in either DIR mode, and the drawn wiring gives part of it
+(core extracted with wiring capacitance, tt): CPO 45.6 fF (5.46u square) is 100 fF less the 55 fF of an outer tap (mean of oa1 and oa2),
+CPI 16.1 fF (3.22u square) is 100 fF less the 84 fF of an inner tap (mean of ia1 and ia2)} 120 440 0 0 0.25 0.25 {}
