@@ -13,7 +13,6 @@ set width 53.1
 set height [expr {$row_out + 4.6}]
 set centre 26.55
 set bi_x 9.15
-set bo_x 46.85
 
 # Padding capacitors, each a square cmim of the kit's device cells
 set cpo_size 8.11
@@ -276,16 +275,15 @@ rect m3 $bi_left [expr {$row_in_1 + 3.2}] $bi_right [expr {$row_in_2 - 1.9}]
 # own Metal5 island, and every stack is an array.
 
 # CCI: bottom plate onto bi
-# The bottom plate's tab below the square comes down through 80 Via4 cuts
-# onto a Metal4 pad, and 16 Via3 cuts take it to the second row's tap. The
-# pad is the base node: RBI hangs from it, and the label bi on it roots
-# Magic's resistance network of the net there. Magic lumps every base at
-# that root; without the label it would root at RBI's end, behind RBI's
-# contact.
+# The bottom plate's tab below the square comes down through 88 Via4 cuts
+# onto a Metal4 pad, and 16 Via3 cuts take it to the second row's tap. RBI
+# stands under the pad's left end. Magic roots the net's resistance
+# network at RBI's base-side terminal and lumps every base there, so the
+# stack from the tab down to RBI's head is the whole base path.
 place cmim_12u86 0.9 [expr {$row_out - 9.2}]
 set tab_low [expr {$row_in_2 - 1.6}]
-rect m5 0.9 $tab_low $bi_right [expr {$row_out - 9.7}]
-rect via4 1.0 [expr {$tab_low + 0.1}] [expr {$bi_right - 0.06}] [expr {$row_out - 10.05}]
+rect m5 0.3 $tab_low $bi_right [expr {$row_out - 9.7}]
+rect via4 0.36 [expr {$tab_low + 0.1}] [expr {$bi_right - 0.06}] [expr {$row_out - 10.05}]
 rect m4 0.9 [expr {$tab_low - 0.8}] $bi_right [expr {$row_out - 9.95}]
 rect via3 [expr {$bi_left + 0.06}] [expr {$tab_low + 0.1}] [expr {$bi_right - 0.06}] [expr {$row_out - 10.05}]
 
@@ -312,14 +310,12 @@ stack 30.1 [expr {$row_out - 5.55}] 30.7 [expr {$row_out - 5.25}] {m4} {via4 via
 
 # CCO: bottom plate onto bo
 # A Metal5 tab above the square comes down through 42 Via4 cuts onto a
-# Metal4 pad that runs up to the outward row's base tap. The pad is the base
-# node: RBO hangs from it, and the label bo on it roots Magic's network of
-# the net there, as bi's does.
+# Metal4 pad that runs up to the outward row's base tap. A second tab on the
+# right of the square carries RBO's stack, where Magic roots the net.
 place cmim_7u25 39.5 [expr {$row_in_2 - 4.4}]
 rect m5 $bo_left [expr {$row_in_2 + 3.1}] $bo_right [expr {$row_out - 3.9}]
 rect via4 [expr {$bo_left + 0.06}] [expr {$row_out - 6.8}] [expr {$bo_right - 0.06}] [expr {$row_out - 4.0}]
 rect m4 $bo_left [expr {$row_out - 6.9}] $bo_right [expr {$row_out + 0.6}]
-rect m4 $bo_right [expr {$row_out - 6.9}] 52.0 [expr {$row_out - 5.1}]
 
 # CPI and CCO: top plates to inner
 # CPI keeps its right edge and sits above the strip by the TopMetal1 space,
@@ -345,38 +341,54 @@ foreach {low high} {8.3 9.7 12.3 20.0} {
     rect via3 [expr {$centre - $inner_half + 0.11}] [expr {$low + 0.06}] 28.94 [expr {$high - 0.06}]
 }
 
-# Place RBI at the left edge, between the bias_in track and the CCI tab
-# Its bi end rises to the tab's Metal4 pad; its bias_in end runs down on
-# Metal3 beside the plane to the track.
-set rbi_y [expr {$row_in_2 - 3.3}]
-place rppd_w0u595_l0u5 1.0 $rbi_y
-rect m1 0.9 [expr {$rbi_y + 0.63}] 1.7 [expr {$tab_low + 0.2}]
-sheet {m2 m3} {via1 via2 via3} 0.9 [expr {$tab_low - 0.7}] 1.7 [expr {$tab_low + 0.2}]
-rect m1 0.9 [expr {$rbi_y - 1.1}] 1.7 [expr {$rbi_y - 0.13}]
-sheet {m2 m3} {via1 via2} 0.9 [expr {$rbi_y - 1.1}] 1.7 [expr {$rbi_y - 0.3}]
-rect m3 0.9 6.2 1.7 [expr {$rbi_y - 0.3}]
-rect via3 0.96 6.3 1.64 7.7
+# Notch the ground straps and plane beside the base resistors
+# Via2 is erased first, so that no contact is left to bring its metals back.
+# The left strap narrows to 5.3 um and the right one to 6.6 um there.
+foreach {x1 y1 x2 y2} {1.94 14.06 3.1 20.59  50.06 9.96 51.01 20.59} {
+    foreach layer {via2 m2} {clear $layer $x1 $y1 $x2 $y2}
+}
+foreach {x1 y1 x2 y2} {2.3 13.7 3.46 20.95  49.7 9.6 50.7 20.95} {
+    foreach layer {via2 m3} {clear $layer $x1 $y1 $x2 $y2}
+}
 
-# Place RBO beside the inward rows, between the bias_out track and bo
-place rppd_w0u5_l0u85 51.4 [expr {$row_out - 7.8}]
-rect m1 51.3 [expr {$row_out - 8.6}] 52.0 [expr {$row_out - 7.93}]
-stack 51.35 [expr {$row_out - 8.55}] 51.95 [expr {$row_out - 7.98}] {m2} {via1 via2}
-rect m3 51.3 10.3 52.0 [expr {$row_out - 7.93}]
-stack 51.35 10.45 51.95 11.55 {} {via3}
-rect m1 51.3 [expr {$row_out - 6.82}] 52.0 [expr {$row_out - 6.15}]
-stack 51.35 [expr {$row_out - 6.77}] 51.95 [expr {$row_out - 6.2}] {m2} {via1 via2}
-rect m3 51.3 [expr {$row_out - 6.82}] 52.0 [expr {$row_out - 5.2}]
-stack 51.35 [expr {$row_out - 5.75}] 51.95 [expr {$row_out - 5.25}] {} {via3}
+# Place RBI in the left margin, base head under the CCI tab
+# The pad carries 60 cuts each of Via1, Via2 and Via3 under the tab's Via4.
+# Extracted from CCI's plate to the head: 3.3 ohm, of which 3.2 ohm is the
+# head's own six-cut contact bar.
+set rbi_x 0.4
+set rbi_y 11.87
+place rppd_w2u_l2u3 $rbi_x $rbi_y
+sheet {m1 m2 m3 m4} {via1 via2 via3} 0.2 [expr {$rbi_y + 2.43}] 2.86 20.35
+
+# Take RBI's other end down to bias_in
+# 6 cuts each of Via1 and Via2, 9 of Via3, 7.9 ohm from the track to RBI
+# with the contact bar.
+rect m1 0.3 [expr {$rbi_y - 0.97}] [expr {$rbi_x + 1.98}] [expr {$rbi_y - 0.13}]
+stack 0.4 [expr {$rbi_y - 0.87}] 1.6 [expr {$rbi_y - 0.23}] {m2} {via1 via2}
+rect m3 0.3 6.2 1.7 [expr {$rbi_y - 0.13}]
+stack 0.4 6.3 1.6 7.7 {} {via3}
+
+# Place RBO in the right margin, base head at a tab off CCO's right edge
+# The Metal5 tab carries 110 Via4 cuts, kept 0.81 um from the MIM edge, and
+# the pad 50 cuts each of Via1, Via2 and Via3. Extracted from CCO's plate to
+# the head: 3.3 ohm, of which 3.2 ohm is the contact bar.
+set rbo_x 50.72
+set rbo_y 11.3
+place rppd_w2u_l4u15 $rbo_x $rbo_y
+set head [expr {$rbo_y + 4.28}]
+sheet {m1 m2 m3 m4} {via1 via2 via3} 50.3 $head 53.0 20.35
+rect m5 47.0 $head 53.0 20.35
+sheet {m4} {via4} 47.5 $head 53.0 20.35
+
+# Drop RBO's other end onto bias_out
+# 8 cuts each of Via1, Via2 and Via3, 7.0 ohm from the track to RBO with
+# the contact bar.
+rect m1 [expr {$rbo_x + 0.02}] [expr {$rbo_y - 1.1}] [expr {$rbo_x + 1.98}] [expr {$rbo_y - 0.13}]
+stack 50.9 [expr {$rbo_y - 1.0}] 52.4 [expr {$rbo_y - 0.23}] {m2 m3} {via1 via2 via3}
 
 # Draw the bias tracks across the whole cell
 rect m4 0 6.0 $width 8.0
 rect m4 0 10.0 $width 12.0
-
-# Label the base nodes at the coupling capacitors' taps, clear of the vias
-box values 5.0 [expr {$tab_low - 0.35}] 6.0 [expr {$tab_low - 0.05}]
-label bi c m4
-box values [expr {$bo_x - 0.5}] [expr {$row_out - 3.8}] [expr {$bo_x + 0.5}] [expr {$row_out - 3.4}]
-label bo c m4
 
 # Label the pins in the schematic's order
 box values [expr {$centre - 1.5}] [expr {$height - 3.0}] [expr {$centre + 1.5}] $height
