@@ -18,7 +18,7 @@ so its base-current drop tracks theirs by construction.} -560 -340 0 0 0.25 0.25
 C {sg13g2_pr/cap_cmim.sym} -200 -240 0 0 {name=CCF model=cap_cmim w=8.11e-6 l=8.11e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -200 -270 0 0 {name=l1 lab=x}
-C {sg13g2_pr/rppd.sym} -40 -240 0 0 {name=RBF w=0.79e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rppd.sym} -40 -240 0 0 {name=RBF w=2e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} -40 -270 0 0 {name=l2 lab=bias_xy}
 N -200 -210 -200 -140 {lab=bf}
@@ -37,11 +37,11 @@ C {devices/lab_pin.sym} 180 -70 0 0 {name=l8 lab=ef[1:16]}
 C {devices/lab_pin.sym} 180 -10 0 0 {name=l9 lab=vss}
 T {x to y: 16 units, 8 mA, 58 mS at 10 GHz (boost bench, tt) into the 50 ohm of inner line B} 320 -170 0 0 0.25 0.25 {}
 T {CCF 100 fF (8.11u square)} 320 -145 0 0 0.25 0.25 {}
-T {RBF 250 ohm = 4k/16 (0.79u/0.5u, 251 ohm simulated)} 320 -120 0 0 0.25 0.25 {}
+T {RBF 250 ohm = 4k/16 (2u/1.67u, 251 ohm simulated); 2u wide so that its head has six contacts, since the extraction joins the bases at its end} 320 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=CCR model=cap_cmim w=8.11e-6 l=8.11e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -200 70 0 0 {name=l10 lab=y}
-C {sg13g2_pr/rppd.sym} -40 100 0 0 {name=RBR w=0.79e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rppd.sym} -40 100 0 0 {name=RBR w=2e-6 l=1.67e-6 model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} -40 70 0 0 {name=l11 lab=bias_yx}
 N -200 130 -200 200 {lab=br}
@@ -60,4 +60,4 @@ C {devices/lab_pin.sym} 180 270 0 0 {name=l17 lab=er[1:16]}
 C {devices/lab_pin.sym} 180 330 0 0 {name=l18 lab=vss}
 T {y to x: 16 units, 8 mA, 58 mS at 10 GHz (boost bench, tt) into the 50 ohm of inner line A} 320 170 0 0 0.25 0.25 {}
 T {CCR 100 fF (8.11u square)} 320 195 0 0 0.25 0.25 {}
-T {RBR 250 ohm = 4k/16 (0.79u/0.5u, 251 ohm simulated)} 320 220 0 0 0.25 0.25 {}
+T {RBR 250 ohm = 4k/16 (2u/1.67u, 251 ohm simulated); 2u wide so that its head has six contacts, since the extraction joins the bases at its end} 320 220 0 0 0.25 0.25 {}

@@ -122,7 +122,7 @@ set half [expr {$riser / 2}]
 foreach x [list $x_oa1 $x_oa2] {
     both m3 [expr {$x - 2.5}] $jog_low [expr {$x + 2.5}] [expr {$y_m + 1}]   ;# 9.6 mA, 1.9 mA/um
 }
-both m3 [expr {$x_x - 1.5}] $jog_low [expr {$x_x + 1.5}] [expr {$y_m + 1}]
+both m3 [expr {$x_x - 3.4}] $jog_low [expr {$x_x + 3.4}] [expr {$y_m + 1}]   ;# 12.8 mA, 1.9 mA/um
 stack [expr {$x_oa1 - $half}] $jog_low [expr {$x_oa1 + $half}] $jog_high m6
 both m6 [expr {$x_oa1 - $half}] $jog_low [expr {$column_oa1 + $half}] $jog_high
 topvia [expr {$column_oa1 - $half}] $jog_low [expr {$column_oa1 + $half}] $jog_high
