@@ -297,8 +297,12 @@ pin vdd m7 [expr {-$vdd_x2}] 0 [expr {-$vdd_x1}] 2 5
 pin vdd m7 $x_inner [expr {$y_top - 2}] [expr {$x_inner + 26}] $y_top 5
 pin vss m7 $x_left [expr {$y_m - 8}] [expr {$x_left + $edge}] $y_m 6
 pin vss m7 [expr {$x_right - $edge}] [expr {$y_m - 8}] $x_right $y_m 6
-pin vss m7 [expr {$x_tia + 2}] 0 [expr {$x_tia + 28}] 2 6
-pin vss m7 [expr {$x_toa + 2}] [expr {$y_top - 2}] [expr {$x_toa + 28}] $y_top 6
+foreach x1 [list [expr {$x_tia + 2}] [expr {-$x_tia - 28}]] {
+    pin vss m7 $x1 0 [expr {$x1 + 26}] 2 6
+}
+foreach x1 [list [expr {$x_toa + 2}] [expr {-$x_toa - 28}]] {
+    pin vss m7 $x1 [expr {$y_top - 2}] [expr {$x1 + 26}] $y_top 6
+}
 set number 7
 foreach {name x} [list oa0 $column_oa0 oa1 $column_oa1 oa2 $x_oa2 oa3 $x_oa3] {
     top_pin $name $x $number
