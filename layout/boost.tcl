@@ -351,17 +351,21 @@ foreach side {1 -1} {
     # coupling capacitor over the lowest row
     place cmim_8u11 [expr {$side > 0 ? 9.3 : $width-9.3-8.11}] 11.41
 
-    # Tap the bottom plate below the capacitor and hang the base
-    # resistor's head on the tap's Metal1. The extraction joins the bases
-    # at that head, so the tap is an array all the way down. A narrow neck
-    # crosses bias_yx.
-    stack [at $side 11.5] 7.55 [at $side 14.5] 9.5 {m1 m2 m3 m4} {via1 via2 via3 via4} 0.05 ;# base current, under 0.1 mA
+    # Hang the base resistor's head on the bottom plate's tap. Magic joins
+    # the bases at that head, so the tap is an array on every layer (36
+    # Via1 cuts, 24 each of Via2 to Via4) and reads 4.15 ohm from the plate
+    # to the bases, most of it the head's own six-cut contact bar. Filling
+    # the ground sheets' hole with the tap saved 0.8 ohm but put 6 fF more
+    # on the base net. A narrow neck crosses bias_yx.
+    place rppd_w2u_l1u67 [expr {$side > 0 ? 12.0 : $width-12.0-2.0}] 6.9
+    stack [at $side 11.5] 7.55 [at $side 14.5] 9.5 {m1 m2 m3 m4} {via1 via2 via3 via4} 0.05 ;# under 0.1 mA
     rect m5 [at $side 11.45] 7.5 [at $side 14.55] 9.55
     rect m5 [at $side 12.25] 9.55 [at $side 13.75] 10.81
-    place rppd_w0u79_l0u5 [expr {$side > 0 ? 12.6 : $width-12.6-0.79}] 6.9
 
-    # hang the resistor's foot on bias_xy or bias_yx
-    stack [at $side 12.67] 6.52 [at $side 13.32] 6.72 {m2 m3} {via1 via2 via3} ;# under 0.1 mA
+    # Hang the resistor's foot on bias_xy or bias_yx. Its 4 cuts each of
+    # Via1 to Via3 and the contact bar read 10.3 ohm from the bias_xy pin
+    # (15.9 ohm from bias_yx, across the bridge).
+    stack [at $side 12.1] 6.52 [at $side 13.9] 6.72 {m2 m3} {via1 via2 via3} 0.05 ;# under 0.1 mA
 
     # drop the plate onto the nearest column of its base net, the signal's
     # way to the bases
