@@ -23,7 +23,6 @@ PCELLS = {
     "cmim_7u25": ("cmim", {"w": "7.25u", "l": "7.25u"}),
     "cmim_8u11": ("cmim", {"w": "8.11u", "l": "8.11u"}),
     "cmim_5u46": ("cmim", {"w": "5.46u", "l": "5.46u"}),
-    "cmim_3u22": ("cmim", {"w": "3.22u", "l": "3.22u"}),
     # boost base resistors
     "rppd_w0u79_l0u5": ("rppd", {"w": "0.79u", "l": "0.5u", "b": "0"}),
     "rppd_w2u_l1u67": ("rppd", {"w": "2u", "l": "1.67u", "b": "0"}),
