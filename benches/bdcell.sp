@@ -8,18 +8,18 @@ V1 p1 0 dc 0 ac 1 portnum 1 z0 50 sin(0 0 10g)
 CB1 p1 o0 100p
 XLO1 o0 outer ind l={lline/2}
 XLO2 outer o1 ind l={lline/2}
-XTO o1 0 term
+XTO o1 fo 0 term
 VMO vdd ko 0
-XKO ko o1 ind l={lchoke}
+XKO ko fo ind l={lchoke}
 
 * inner line: term and choke, half section, the tap, half section, port 2
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50 sin(0 0 10g)
 CB2 p2 i0 100p
 XLI1 i0 inner ind l={lline/2}
 XLI2 inner i1 ind l={lline/2}
-XTI i1 0 term
+XTI i1 fi 0 term
 VMI vdd ki 0
-XKI ki i1 ind l={lchoke}
+XKI ki fi ind l={lchoke}
 
 * bias cell with the bench's reference, supply and direction sources
 .include sources.spice

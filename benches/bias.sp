@@ -17,15 +17,16 @@ XBO ia ib vbf vbr 0 boost
 XB2 ob ib vbr vbf 0 bdcell
 XB1 ob ib vbr vbf 0 bdcell
 
-* terminate the collector lines and feed them through 5 nH chokes
-XTOA oa 0 term
-XTIA ia 0 term
-XTIB ib 0 term
-XTOB ob 0 term
-XKOA koa oa ind l=5n
-XKIA kia ia ind l=5n
-XKIB kib ib ind l=5n
-XKOB kob ob ind l=5n
+* terminate the collector lines and feed them through their feed resistors
+* and 5 nH chokes
+XTOA oa foa 0 term
+XTIA ia fia 0 term
+XTIB ib fib 0 term
+XTOB ob fob 0 term
+XKOA koa foa ind l=5n
+XKIA kia fia ind l=5n
+XKIB kib fib ind l=5n
+XKOB kob fob ind l=5n
 VMOA vdd koa 0
 VMIA vdd kia 0
 VMIB vdd kib 0

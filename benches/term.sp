@@ -2,7 +2,11 @@
 
 * the line sits at the supply, as it does through its choke
 V1 line 0 dc {vdd} ac 1 portnum 1 z0 50
-X1 line 0 term
+X1 line feed 0 term
+
+* the choke on the feed, 5 nH to the supply
+LK feed kv 5n
+VK kv 0 dc {vdd}
 
 * ngspice's .sp needs two ports, so port 2 drives nothing
 V2 spare 0 dc 0 ac 0 portnum 2 z0 50

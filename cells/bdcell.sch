@@ -63,11 +63,11 @@ C {sg13g2_pr/cap_cmim.sym} -200 460 0 0 {name=CPO model=cap_cmim w=5.46e-6 l=5.4
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -200 430 0 0 {name=l19 lab=outer}
 C {devices/lab_pin.sym} -200 490 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -40 460 0 0 {name=CPI model=cap_cmim w=8.11e-6 l=8.11e-6 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} -40 460 0 0 {name=CPI model=cap_cmim w=3.22e-6 l=3.22e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} -40 430 0 0 {name=l21 lab=inner}
 C {devices/lab_pin.sym} -40 490 0 0 {name=l22 lab=vss}
 T {tap padding: each tap wants 100 fF to hold both lines at 40 to 60 ohm in either DIR mode, and the drawn wiring gives part of it
-(core extracted with wiring capacitance, tt): CPO 45.6 fF (5.46u square) is 100 fF less the 55 fF of an outer tap (mean of oa1 and oa2).
-CPI stays 100 fF (8.11u square) although an inner tap carries 84 fF of wiring: the heavier inner lines hold down the swing at x and y,
-and cut to 16 fF they let y reach 1.6 V only 4.2 dB past the input 1 dB point at fast_cold (overdrive bench)} 120 440 0 0 0.25 0.25 {}
+(core extracted with wiring capacitance, tt): CPO 45.6 fF (5.46u square) is 100 fF less the 55 fF of an outer tap (mean of oa1 and oa2),
+CPI 16.1 fF (3.22u square) is 100 fF less the 84 fF of an inner tap (mean of ia1 and ia2). The term's feed resistor keeps the lighter
+inner lines' swing at x and y clear of 1.6 V} 120 440 0 0 0.25 0.25 {}

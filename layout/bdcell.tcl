@@ -17,8 +17,8 @@ set bi_x 9.15
 # Padding capacitors, each a square cmim of the kit's device cells
 set cpo_size 5.46
 set cpo_cell cmim_5u46
-set cpi_size 8.11
-set cpi_cell cmim_8u11
+set cpi_size 3.22
+set cpi_cell cmim_3u22
 
 # Ground landing: the TopMetal1 strip and the Metal4 and Metal5 under it
 set strip_top 5.0

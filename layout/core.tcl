@@ -53,6 +53,8 @@ set x_tia [expr {$column_oa1 - $riser / 2 - 4.5 - $width(term)}]
 set x_oa3 [expr {$x_toa + $width(term) / 2}]
 set x_ia0 [expr {$x_tia + $width(term) / 2}]
 set x_left [expr {min($x_dca, $x_toa, $x_tia) - $gap - $edge}]
+set x_koa [expr {$x_toa + 39}]
+set x_kia [expr {$x_tia + 39}]
 set x_right [expr {-$x_left}]
 
 # paint a rectangle and its mirror image about the axis
@@ -168,6 +170,24 @@ both m3 [expr {$x_oa3 - 1.5}] [expr {$top_t - 1}] [expr {$x_oa3 + 1.5}] [expr {$
 stack [expr {$x_oa3 - $half}] [expr {$top_t + 1}] [expr {$x_oa3 + $half}] [expr {$top_t + $riser + 1}]
 both m7 [expr {$x_oa3 - $half}] [expr {$top_t + 1}] [expr {$x_oa3 + $half}] $y_top
 
+# Feed risers: each term's feed pin lifts straight to TopMetal2 and runs
+# to the nearer edge. The choke current crosses it, 19 mA at most.
+# The term's own Via2 and Via3 join its pin plates, so the lift starts at
+# Via4, which keeps the two arrays off each other's grid.
+proc lift {x y1 y2} {
+    global half
+    foreach layer {m4 m5 m6 m7} {both $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
+    foreach cut {via4 via5 via6} {
+        both $cut [expr {$x - $half + 0.4}] [expr {$y1 + 0.4}] [expr {$x + $half - 0.4}] [expr {$y2 - 0.4}]
+    }
+}
+lift $x_koa [expr {$y_t + 64.5}] [expr {$y_t + 67.7}]
+both m7 [expr {$x_koa - $half}] [expr {$y_t + 64.5}] [expr {$x_koa + $half}] $y_top   ;# 19 mA, 3.2 mA/um
+set feed_low [expr {$y_b + $height(term) - 67.7}]
+set feed_high [expr {$y_b + $height(term) - 64.5}]
+lift $x_kia $feed_low $feed_high
+both m7 [expr {$x_kia - $half}] 0 [expr {$x_kia + $half}] $feed_high   ;# 19 mA, 3.2 mA/um
+
 # RF ports: the DC block pads out to the side edges on Metal3
 set y_rfa [expr {$y_m + $height(dcblock) / 2}]
 both m3 $x_left [expr {$y_rfa - 1.5}] $x_dca [expr {$y_rfa + 1.5}]
@@ -214,8 +234,8 @@ topvia -10 $y_b 0 [expr {$y_b + 3}]
 # bottom edge, each 26 um or less and clear of ia0 and the ia columns
 set tia_rail [expr {$y_b + $height(term) - 3}]
 set strap_right [expr {$column_oa1 - $half - 4.5}]
-set straps [list [expr {$x_tia + 2}] [expr {$x_tia + 28}] \
-    [expr {$x_tia + 31}] [expr {$x_ia0 - $half - 3}] \
+set straps [list [expr {$x_tia + 2}] [expr {$x_kia - $half - 3}] \
+    [expr {$x_kia + $half + 3}] [expr {$x_ia0 - $half - 3}] \
     [expr {$x_ia0 + $half + 3}] [expr {$x_ia0 + $half + 29}] \
     [expr {$x_ia0 + $half + 32}] $strap_right]
 foreach {x1 x2} $straps {
@@ -234,8 +254,8 @@ both m7 $x_left [expr {$y_m - 8}] $x_bar $y_m
 set toa_rail $y_t
 set link_low [expr {$top_dc + 1}]
 set columns_left [expr {$column_oa0 - $half - 3}]
-set straps [list [expr {$x_toa + 2}] [expr {$x_toa + 28}] \
-    [expr {$x_toa + 31}] [expr {$x_oa3 - $half - 3}] \
+set straps [list [expr {$x_toa + 2}] [expr {$x_koa - $half - 3}] \
+    [expr {$x_koa + $half + 3}] [expr {$x_oa3 - $half - 3}] \
     [expr {$x_oa3 + $half + 3}] [expr {$x_oa3 + $half + 29}] \
     [expr {$x_oa3 + $half + 32}] $columns_left]
 foreach {x1 x2} $straps {
@@ -320,6 +340,10 @@ foreach {name x} [list ob3 $x_oa3 ob2 $x_oa2 ob1 $column_oa1 ob0 $column_oa0] {
     top_pin $name [expr {-$x}] $number
     incr number
 }
+top_pin koa $x_koa $number
+bottom_pin kia $x_kia [incr number]
+bottom_pin kib [expr {-$x_kia}] [incr number]
+top_pin kob [expr {-$x_koa}] [incr number]
 
 gds write core
 quit -noprompt

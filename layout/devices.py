@@ -23,11 +23,13 @@ PCELLS = {
     "cmim_7u25": ("cmim", {"w": "7.25u", "l": "7.25u"}),
     "cmim_8u11": ("cmim", {"w": "8.11u", "l": "8.11u"}),
     "cmim_5u46": ("cmim", {"w": "5.46u", "l": "5.46u"}),
+    "cmim_3u22": ("cmim", {"w": "3.22u", "l": "3.22u"}),
     # boost base resistors
     "rppd_w0u79_l0u5": ("rppd", {"w": "0.79u", "l": "0.5u", "b": "0"}),
     "rppd_w2u_l1u67": ("rppd", {"w": "2u", "l": "1.67u", "b": "0"}),
     # term
     "rppd_w8u_l1u27": ("rppd", {"w": "8u", "l": "1.27u", "b": "0"}),
+    "rppd_w40u_l1u25": ("rppd", {"w": "40u", "l": "1.25u", "b": "0"}),
     "cmim_57u": ("cmim", {"w": "57u", "l": "57u"}),
     # dcblock
     "cmim_35u": ("cmim", {"w": "35u", "l": "35u"}),

@@ -6,7 +6,8 @@ import sys
 from wiring import WiringError, read, resistance
 
 NODES = ["oa0", "oa1", "oa2", "oa3", "ia0", "ia1", "ia2", "x",
-         "y", "ib2", "ib1", "ib0", "ob3", "ob2", "ob1", "ob0"]
+         "y", "ib2", "ib1", "ib0", "ob3", "ob2", "ob1", "ob0",
+         "koa", "kia", "kib", "kob"]
 
 
 RiserError = WiringError

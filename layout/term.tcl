@@ -87,14 +87,55 @@ box values [expr {$rt_x + 0.1}]um [expr {$top_terminal + 0.3}]um [expr {$rt_x + 
 paint via1
 paint via2
 
+# Place RF left of the line column: its top head joins the line, its
+# bottom head the feed pin. The choke's whole collector current crosses it,
+# 19 mA at most (24 inward units at 0.8 mA), against 34.8 mA for the 116
+# contacts of each head.
+set rf_x 13.0
+set rf_y 68.4
+box values ${rf_x}um ${rf_y}um ${rf_x}um ${rf_y}um
+getcell rppd_w40u_l1u25 child 0 0
+
+# join the top head to the line on Metal2 to Metal4
+# The plate carries the 19 mA sideways to the line column, 3.5 um tall on
+# three metals (2 mA/um each, 21 mA), through about 290 Via1 cuts.
+box values [expr {$rf_x + 0.02}]um [expr {$rf_y + 1.38}]um [expr {$rf_x + 39.98}]um 72.5um
+paint m1
+box values ${rf_x}um 71um [expr {$rt_x + 8}]um ${height}um
+paint m2
+paint m3
+paint m4
+box values [expr {$rf_x + 0.08}]um 71.06um [expr {$rf_x + 39.92}]um 72.44um
+paint via1
+box values [expr {$rf_x + 0.1}]um 71.1um [expr {$rt_x + 7.9}]um [expr {$height - 0.1}]um
+paint via2
+paint via3
+
+# join the bottom head to the feed pin on Metal2 to Metal4
+# About 700 Via1 cuts take the 19 mA down from the head's Metal1.
+box values [expr {$rf_x + 0.02}]um 65um [expr {$rf_x + 39.98}]um [expr {$rf_y - 0.13}]um
+paint m1
+box values ${rf_x}um 64.5um [expr {$rf_x + 40}]um 67.7um
+paint m2
+paint m3
+paint m4
+box values [expr {$rf_x + 0.08}]um 65.06um [expr {$rf_x + 39.92}]um 67.6um
+paint via1
+box values [expr {$rf_x + 0.1}]um 64.6um [expr {$rf_x + 39.9}]um 67.6um
+paint via2
+paint via3
+
 # label the ports
 box values [expr {$centre - 1.5}]um [expr {$height - 3}]um [expr {$centre + 1.5}]um ${height}um
 paint m3
 label line c m3
 port make 1
+box values 31um 64.5um 47um 67.7um
+label feed c m4
+port make 2
 box values 0um 0um ${width}um 3um
 label vss c m6
-port make 2
+port make 3
 
 gds write term
 quit -noprompt
