@@ -68,7 +68,9 @@ meas tran vbf_fall trig v(vbf) val=$&vbf_high fall=1 td=20n targ v(vbf) val=$&vb
 meas tran vbf_rise trig v(vbf) val=$&vbf_low rise=1 td=120n targ v(vbf) val=$&vbf_high rise=1 td=120n
 meas tran vbr_fall trig v(vbr) val=$&vbr_high fall=1 td=120n targ v(vbr) val=$&vbr_low fall=1 td=120n
 
-* find the collector peak and its rise over the settled line at each edge
+* Find the collector peak and its rise at each edge. The feed resistor moves
+* a line's settled level with its current, so the rise is taken over the
+* higher of the levels before and after the edge.
 let vc_peak_v = 0
 let vc_rise_v = 0
 foreach line oa ia ib ob
@@ -76,17 +78,20 @@ foreach line oa ia ib ob
   meas tran peak_first max v($line) from=20n to=120n
   meas tran rest_second find v($line) at=119n
   meas tran peak_second max v($line) from=120n to=220n
+  meas tran rest_third find v($line) at=219n
   if peak_first gt vc_peak_v
     let vc_peak_v = peak_first
   end
   if peak_second gt vc_peak_v
     let vc_peak_v = peak_second
   end
-  if peak_first - rest_first gt vc_rise_v
-    let vc_rise_v = peak_first - rest_first
+  let rise_first = peak_first - max(rest_first, rest_second)
+  let rise_second = peak_second - max(rest_second, rest_third)
+  if rise_first gt vc_rise_v
+    let vc_rise_v = rise_first
   end
-  if peak_second - rest_second gt vc_rise_v
-    let vc_rise_v = peak_second - rest_second
+  if rise_second gt vc_rise_v
+    let vc_rise_v = rise_second
   end
 end
 

@@ -4,9 +4,8 @@
 V1 line 0 dc {vdd} ac 1 portnum 1 z0 50
 X1 line feed 0 term
 
-* the choke on the feed, 5 nH to the supply
-LK feed kv 5n
-VK kv 0 dc {vdd}
+* The feed pin stays open: the choke that it carries in the amplifier is
+* in series with it and is modelled apart, with the line inductors.
 
 * ngspice's .sp needs two ports, so port 2 drives nothing
 V2 spare 0 dc 0 ac 0 portnum 2 z0 50

@@ -2,7 +2,10 @@
 from .common import MeasError, cfg_positive, need_file, read_cfg, read_lines, to_float
 
 ON_FRACTION = 0.1     # a unit above a tenth of iref/4 is on
-REFERENCE_VBC = -0.12  # the diode-connected reference sits near Vbc = 0, gain units below -0.2 V
+# The diode-connected reference sits at Vbc of +35 to +45 mV. The feed
+# resistors bring the gain units' collectors down to 23 mV above their bases
+# at slow_hot, so the split lies at 0 V.
+REFERENCE_VBC = 0.0
 
 
 def read_show(folder, name):

@@ -20,16 +20,16 @@ def write_show(path, devices):
     path.write_text("\n".join(lines) + "\n")
 
 
-def units(gain, off=3, reference=SHARE * 0.96):
-    return ([(reference, 0.04)] * 4 + [(ic, -0.3) for ic in gain]
+def units(gain, off=3, reference=SHARE * 0.96, vbc=-0.3):
+    return ([(reference, 0.04)] * 4 + [(ic, vbc) for ic in gain]
             + [(1e-12, -1.2)] * off)
 
 
-def bench(tmp_path, fwd, rev, gain_units=5, iref=IREF):
+def bench(tmp_path, fwd, rev, gain_units=5, iref=IREF, vbc=-0.3):
     write_cfg(tmp_path / "units.cfg", {"gain_units": gain_units, "reference_units": 4,
                                        "iref_fwd": iref, "iref_rev": iref})
-    write_show(tmp_path / "units_fwd.txt", units(fwd))
-    write_show(tmp_path / "units_rev.txt", units(rev))
+    write_show(tmp_path / "units_fwd.txt", units(fwd, vbc=vbc))
+    write_show(tmp_path / "units_rev.txt", units(rev, vbc=vbc))
     return tmp_path
 
 
@@ -52,6 +52,15 @@ def test_worst_unit_either_side(tmp_path, run_meas, low, high):
     for first, second in ((fwd, rev), (rev, fwd)):
         r = run_meas("units", bench(tmp_path, first, second))
         assert r["unit_error_pct"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_gain_units_near_saturation(tmp_path, run_meas):
+    # gain collectors 23 mV above their bases, as at slow_hot with the feeds
+    fwd = [SHARE * x for x in (1.0, 1.01, 0.98, 1.02, 1.0)]
+    r = run_meas("units", bench(tmp_path, fwd, fwd, vbc=-0.023))
+    assert r.code == 0
+    assert r["unit_error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert r["reference_error_pct"] == pytest.approx(-4.0, abs=1e-3)
 
 
 def test_refers_to_iref_over_four(tmp_path, run_meas):
