@@ -33,7 +33,9 @@ absolute temperature, and no mismatch. The configuration is
      - 1.26 V
      - -20 C
 
-Every row that these benches feed was met at each crossing.
+The table gives each figure that these benches feed at each crossing, from
+``make crossings`` on the core and leaves of this revision (the line feeds
+in the terminations and the padding cut by the drawn wiring).
 
 .. list-table::
    :header-rows: 1
@@ -45,62 +47,76 @@ Every row that these benches feed was met at each crossing.
      - fast_slowpass
    * - S21 at 10 GHz (dB)
      - sparam
-     - 18.4
-     - 12.8
-     - 20.2
+     - 17.5
+     - 12.2
+     - 19.9
    * - highest S11, 8 to 12 GHz (dB)
      - sparam
-     - -16.1
-     - -16.1
-     - -14.3
+     - -14.9
+     - -15.1
+     - -17.2
    * - lowest Rollett K, 0.1 to 40 GHz
      - sparam
-     - 3.81
-     - 4.00
-     - 1.59
+     - 12.1
+     - 21.5
+     - 5.27
    * - supply current (mA)
      - supply
-     - 37.3
-     - 33.1
-     - 25.4
+     - 37.1
+     - 33.9
+     - 24.9
    * - iref headroom (V)
      - supply
      - 0.31
-     - 0.29
+     - 0.28
      - 0.37
    * - mirror error (%)
      - bias
-     - 0.6
-     - 3.8
-     - 2.2
-   * - collector rise at a DIR change (V)
+     - 0.2
+     - 1.0
+     - 0.0
+   * - collector kick at a DIR change (V)
      - bias
-     - 0.135
-     - 0.120
-     - 0.102
+     - 0.173
+     - 0.158
+     - 0.130
    * - inward Gm at 10 GHz (mS)
      - bdcell
-     - 72.6
-     - 60.4
-     - 73.3
+     - 70.2
+     - 59.1
+     - 70.6
    * - outward collector peak at -5 dBm (V)
      - bdcell
-     - 1.30
-     - 1.30
-     - 1.42
+     - 1.24
+     - 1.24
+     - 1.36
    * - boost Gm at 10 GHz (mS)
      - boost
-     - 55.5
-     - 44.4
-     - 61.1
+     - 58.3
+     - 47.0
+     - 63.8
+   * - highest safe input less the input 1 dB point (dB)
+     - overdrive
+     - not measured
+     - 7.15
+     - not measured
+
+Two figures are not met or not measured, and are listed here:
+
+- The collector kick at a DIR change is 0.173 V at fast_hot, over the
+  0.16 V of row ``bias_vc_rise`` (0.135 V before the line feeds). It stays
+  within the sign-off corners (0.150 V at slow_hot). The line that loses its
+  current now also settles 80 to 120 mV higher, and the kick rides on
+  that. The collector peak itself stays below 1.6 V, since the line starts
+  below VDD by the same drop.
+- The overdrive bench stops with "timestep too small" at 20 ns (the step at
+  about -2 dBm, far past the 1.6 V point) at fast_hot and at fast_slowpass,
+  in the boost's reverse device, whose collector x swings hardest, so no
+  margin is read there. A run of the fast_hot deck with Gear integration
+  was tried (see below).
 
 The crossing of fast transistors with slow passives still has the least
-stability margin: K falls to 1.59, against 2.68 at the worst sign-off
-corner (slow_cold). The larger capacitors lower the coupling high-pass
-there, and the faster devices have more gain to close the loop through the
-supply. On the schematic netlists with a constant reference the same
-crossing gave 1.38. The reference now falls with temperature, which takes
-gain away at cold, and the drawn wiring costs about 4 dB of gain. It is the
-corner to rerun first after any change to the decoupling or the base
-resistors. The supply current rises to 37.3 mA at fast_hot, because the
-reference is 2.38 mA at 85 C. The specification bounds it at typical only.
+stability margin, but the feed resistors damp the chokes, so that K is 5.27
+there against 1.59 before them. The supply current rises to 37.1 mA at
+fast_hot, because the reference is 2.38 mA at 85 C. The specification
+bounds it at typical only.

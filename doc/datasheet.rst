@@ -69,142 +69,11 @@ Performance over corners
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.14 V, -20 C),
 slow_hot (ss, wcs, 1.14 V, 85 C) and fast_cold (ff, bcs, 1.26 V, -20 C). The
-figures below are from ``signoff run signoff/cauda.toml`` on the core
-extracted with wiring capacitance. Rows with mismatch give the worst of 30 samples at each corner. Where
-the two directions differ, the table gives the worse one.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Bench
-     - tt
-     - Worst
-     - At
-     - Limit
-   * - S21 at 10 GHz
-     - sparam
-     - 16.4 dB
-     - 14.2 dB
-     - slow_hot
-     - at least 9 dB
-   * - Transient gain at 10 GHz, -40 dBm
-     - function
-     - 16.4 dB
-     - 14.2 dB
-     - slow_hot
-     - at least 9 dB
-   * - Gain ripple, 7 to 13 GHz
-     - sparam
-     - 0.37 dB
-     - 0.59 dB
-     - slow_cold
-     - at most 3 dB
-   * - Highest S11, 8 to 12 GHz
-     - sparam
-     - -14.2 dB
-     - -13.2 dB
-     - slow_hot
-     - at most -7 dB
-   * - Highest S22, 8 to 12 GHz
-     - sparam
-     - -16.6 dB
-     - -15.3 dB
-     - slow_hot
-     - at most -7 dB
-   * - S12 at 10 GHz
-     - sparam
-     - -75.7 dB
-     - -71.6 dB
-     - slow_hot
-     - at most -30 dB
-   * - Lowest Rollett K, 0.1 to 40 GHz
-     - sparam
-     - 3.31
-     - 2.67
-     - slow_cold
-     - above 1
-   * - Forward less reverse S21, magnitude, 30 samples
-     - match
-     - 0.25 dB
-     - 0.25 dB
-     - slow_cold
-     - at most 1.0 dB
-   * - Forward less reverse S21, phase, 30 samples
-     - match
-     - 1.53 deg
-     - 1.53 deg
-     - tt
-     - at most 10 deg
-   * - The same with DIR 0.3 V inside its rail, magnitude
-     - match
-     - 0.25 dB
-     - 0.25 dB
-     - slow_cold
-     - at most 1.0 dB
-   * - S21 change from -20 to 85 C
-     - tempco
-     - 0.22 dB
-     - 0.37 dB
-     - slow_cold
-     - at most 1.5 dB
-   * - Output 1 dB compression at 10 GHz
-     - compress
-     - -2.3 dBm
-     - -4.8 dBm
-     - slow_cold
-     - at least -15 dBm
-   * - Highest collector voltage up to the 1 dB drive
-     - compress
-     - 1.41 V
-     - 1.44 V
-     - fast_cold
-     - below 1.6 V
-   * - Supply current, iref included
-     - supply
-     - 29.3 mA
-     -
-     - tt only
-     - at most 64 mA
-   * - Noise figure at 10 GHz, 290 K source (stretch)
-     - noise
-     - 6.60 dB
-     - 7.62 dB
-     - slow_hot
-     - at most 6 dB
-   * - Settling after a DIR change (stretch)
-     - switchover
-     - 17 ns
-     - 19 ns
-     - slow_cold
-     - at most 100 ns
-   * - Highest collector voltage across both DIR edges
-     - switchover
-     - 1.32 V
-     - 1.40 V
-     - fast_cold
-     - at most 1.6 V
-   * - Model S21 at 10 GHz less transistor S21
-     - model
-     - 0.24 dB
-     - 0.34 dB
-     - slow_hot
-     - at most 0.5 dB
-   * - Highest safe input less the input 1 dB point
-     - overdrive
-     - 7.26 dB
-     - 6.37 dB
-     - fast_cold
-     - at least 6 dB
-   * - Worst gain unit against iref/4
-     - units
-     - 0.59%
-     - 0.89%
-     - slow_hot
-     - at most 3%
-
-Every row of the sign-off configuration, the block rows included, is in
-the table below, written by ``make rows`` from the same run.
+table below is written by ``make rows`` from ``signoff run
+signoff/cauda.toml`` on the core extracted with wiring capacitance, and gives
+every row of that configuration, the block rows included, at tt and at its
+worst corner. Rows with mismatch give the worst of 30 samples. Where the two
+directions differ, the row gives the worse one.
 
 .. include:: rows.inc
 
@@ -227,12 +96,10 @@ and compress benches at tt on the core extracted with wiring capacitance.
 .. image:: switchover_tt.png
 
 These three plots are written by ``make plots`` from runs without mismatch
-on the previous core extracted with wiring capacitance, of the sparam and noise benches at the four corners
-and of the switchover bench at tt. They were made on the previous drawn
-core, before its ground grid, and were not rerun on this one, whose S21 at
-10 GHz lies 0.4 dB lower at tt (sparam bench, capacitance extraction). The switchover plot gives the
-level of each direction's output tone in 2 ns windows, so every edge is
-smeared over one window.
+on the core extracted with wiring capacitance, of the sparam and noise
+benches at the four corners and of the switchover bench at tt. The
+switchover plot gives the level of each direction's output tone in 2 ns
+windows, so every edge is smeared over one window.
 
 The same sparam runs are copied by ``make touchstone`` to
 ``build/touchstone/cauda_CORNER_DIRECTION.s2p``. Port 1 is rfa in the
@@ -294,7 +161,7 @@ interpolating between the two reference levels.
 
 The agreement table below and the compression sweep after it were made on
 the previous drawn core, before its ground grid, and were not rerun on this
-one. On this core the model's error is 0.24 dB at tt and 0.34 dB at
+one. On this core the model's error is 0.04 dB at tt and 0.11 dB at
 slow_hot (model bench, ``signoff run signoff/cauda.toml``).
 
 .. include:: model_figures.inc
@@ -316,20 +183,23 @@ current of each device and leaves out the collector swing.
 Schematic and extracted core
 ----------------------------
 
-Drawing the core costs gain through the wiring capacitance on the taps, the
-base nodes and the bias lines, and more through the wiring resistance of the
-base and emitter paths. At tt S21 at 10 GHz is 20.7 dB on the schematic
-netlist (the hand-written core over the leaf schematics, which carry no
-estimated wire loads), 16.4 dB on the core extracted with wiring capacitance
-and 12.4 dB with wiring resistance too (sparam bench, tt, no mismatch, each
-netlist). The padding capacitors have not yet been cut to give the
-capacitance back, and the resistive loss is described under design failures.
-``make compare`` tabulates the schematic against the capacitance extraction
-at every corner; it was not rerun on this core. Without mismatch the forward
-and reverse S21 at 10 GHz of the core extracted with wiring resistance
-differ by at most 0.03 dB
-(row ``core_drawn_match`` of the core's own configuration), which is the
-asymmetry of the drawn layout alone.
+Drawing the core costs gain through the wiring capacitance on the taps, x,
+y and the base nodes, and through the wiring resistance of the ground grid
+and the emitter landings. Each tap's padding capacitor is cut by the
+wiring that the drawn core puts on it, so the lines keep their impedance on
+the extraction. The schematic carries the cut padding and no wire loads, so
+its taps are lighter than the drawn ones, and it overstates the gain: at tt
+S21 at 10 GHz is 22.7 dB on the schematic (the hand-written core over the
+leaf schematics) and 16.3 dB on the core extracted with wiring capacitance
+(``make compare``). x and y carry 80 fF of wiring each in the boost, for
+its 12.8 mA trunks, and the base nodes 17 to 35 fF, and they have no
+padding to give back. The gap is on the pending list.
+
+``make compare`` runs the sparam, compress, supply, tempco, noise and
+switchover benches at every corner without mismatch on both netlists, and
+writes the table below.
+
+.. include:: layout_figures.inc
 
 Ground grid and wiring resistance
 ---------------------------------
@@ -365,57 +235,86 @@ benches).
      - fast_cold
    * - S21 at 10 GHz, forward (dB)
      - C
-     - 16.38
-     - 14.54
-     - 14.17
-     - 18.33
+     - 16.28
+     - 14.77
+     - 14.39
+     - 17.86
    * - S21 at 10 GHz, forward (dB)
      - RC
-     - 12.38
-     - 10.44
-     - 9.86
-     - 14.55
+     - 15.23
+     - 13.73
+     - 13.20
+     - 16.88
    * - S12 at 10 GHz, forward (dB)
      - C
-     - -75.7
-     - -71.9
-     - -71.6
-     - -78.4
+     - -72.8
+     - -68.7
+     - -68.3
+     - -77.8
    * - S12 at 10 GHz, forward (dB)
      - RC
+     - -59.1
+     - -59.3
+     - -59.2
      - -58.6
-     - -58.3
-     - -58.2
-     - -58.8
    * - Gain units against iref/4, lowest and highest (%)
      - C
-     - +0.5 / +0.6
-     - -0.6 / -0.6
-     - +0.7 / +0.9
-     - +0.1 / +0.2
+     - -0.3 / +0.1
+     - -1.3 / -1.0
+     - -0.2 / +0.1
+     - -0.7 / -0.3
    * - Gain units against iref/4, lowest and highest (%)
      - RC
-     - -2.4 / +1.6
-     - -3.4 / +0.1
-     - -3.5 / -0.2
-     - -2.2 / +2.4
+     - -3.2 / +1.3
+     - -3.9 / -0.1
+     - -4.1 / -0.4
+     - -3.1 / +2.0
 
-The reverse figures agree with the forward ones within 0.03 dB. With wiring
-resistance the worst unit misses the 3% row at slow_cold and slow_hot, and
-the ripple misses 3 dB at both slow corners (3.13 dB forward, 3.17 dB
-reverse at slow_hot). Both stay on the pending list. Each inductor node's
-riser is at most 0.40 ohm from its pin to the devices it feeds (``make
-risers``).
+The reverse figures agree with the forward ones within 0.06 dB. With wiring
+resistance S21 lies 0.98 to 1.19 dB below the capacitance-only figure,
+over the 1 dB budget at three corners. Of that, about 0.6 dB is the
+resistance of the vss grid and most of the rest the emitter landings (sparam
+bench at tt on copies of the extracted netlist with one group of wiring
+resistors shorted). The unit currents on the resistance extraction depend
+on which vss pin the extraction makes its port, since the bench grounds
+that pin alone while the level above joins them all: labelling the same
+pins in the other order mirrors the pattern. Both items are on the pending
+list.
+
+The signal path is held to the budgets below, read by ``make risers`` from
+the extraction with wiring resistance of each leaf and of the core. Rows
+over their budget are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Budget
+     - Extracted
+   * - capacitor plate to its line pin (CCI, CCO, CPI, CPO, CCF, CCR)
+     - 1.5 ohm
+     - 0.31 to 0.46 ohm (gain cells), 0.76 ohm (boost)
+   * - coupling capacitor to the bases (gain cells, boost)
+     - 5 ohm
+     - 3.3, 4.2 ohm
+   * - emitter to its ballast (gain cells and reference, boost)
+     - 1.5 ohm
+     - 2.99, 2.87 ohm, of which about 2.3 ohm lies inside the kit's cells
+   * - inductor-node riser, pin to the devices it feeds
+     - 0.5 ohm
+     - 0.87 to 1.39 ohm, with each leaf's own plate stack and bus
+   * - choke-pin riser, pin to the feed resistor
+     - 0.5 ohm
+     - 1.19 ohm, in series with the 9.9 ohm feed
 
 Absolute maximum input
 ----------------------
 
-Past compression the inner-line collectors swing furthest: ib1 first at tt
-and the slow corners in the forward direction (ia1 in reverse), and ib2 and y
-at fast_cold (ia2 and x). The highest available input at
-10 GHz that keeps every HBT collector at or below 1.6 V (npn13G2 BVceo,
-typical, SG13G2 Process Specification) is the absolute maximum input. The
-overdrive bench gives it at each corner from ``signoff run
+Past compression the boost's collector swings furthest: y first in the
+forward direction and x in reverse, at every corner. The highest available
+input at 10 GHz that keeps every HBT collector at or below 1.6 V (npn13G2
+BVceo, typical, SG13G2 Process Specification) is the absolute maximum input.
+The overdrive bench gives it at each corner from ``signoff run
 signoff/cauda.toml`` (capacitance extraction), with its margin over the
 input 1 dB compression point.
 
@@ -426,21 +325,23 @@ input 1 dB compression point.
      - Absolute maximum input (dBm)
      - Margin over the input 1 dB point (dB)
    * - tt
-     - -10.5
-     - 7.26
+     - -9.5
+     - 7.87
    * - slow_cold
-     - -6.4
-     - 12.0
+     - -5.3
+     - 12.9
    * - slow_hot
-     - -7.4
-     - 7.96
+     - -5.2
+     - 10.1
    * - fast_cold
-     - -13.7
-     - 6.37
+     - -13.2
+     - 6.18
 
 The margin is smallest at fast_cold, where it holds the 6 dB of the
-overdrive row by 0.37 dB. Note that the minimum BVceo is 1.4 V, so the
-margin to the device's own limit is smaller at the worst process.
+overdrive row by 0.18 dB. It rests on the feed resistors, which hold each
+line below VDD by its collector current times 9.9 ohm. Note that the
+minimum BVceo is 1.4 V, so the margin to the device's own limit is smaller
+at the worst process.
 
 Devices
 -------
@@ -459,25 +360,25 @@ reference.
      - Current
      - Coupling
      - Base resistor
-     - Gm at 10 GHz (tt, previous leaves, capacitance extraction)
+     - Gm at 10 GHz (tt, leaves extracted with wiring capacitance)
    * - inward
      - 12
      - 6 mA
      - 250 fF
      - 333 ohm
-     - 66.7 mS (bdcell bench)
+     - 64.7 mS (bdcell bench)
    * - outward
      - 7
      - 3.5 mA
      - 80 fF
      - 571 ohm
-     - 32.1 mS (bdcell bench)
+     - 30.2 mS (bdcell bench)
    * - boost, each way
      - 16
      - 8 mA
      - 100 fF
      - 250 ohm
-     - 52.5 mS (boost bench)
+     - 54.8 mS (boost bench)
    * - reference
      - 4
      - 2 mA
@@ -487,7 +388,9 @@ reference.
 
 The small base resistors put a high-pass in front of every device. It keeps
 the low-frequency loop through the supply below unity, at the cost of noise
-figure.
+figure. Every base resistor is drawn 2 um wide and hangs from its coupling
+capacitor's tap, because the extraction joins a device's bases at the
+resistor's end.
 
 Lines and passives
 ------------------
@@ -501,15 +404,25 @@ Lines and passives
      - 0.6 nH, Q of 10 at 10 GHz
    * - choke, one a line at its terminated end
      - 5 nH, Q of 10 at 10 GHz
-   * - tap padding, each line at each cell
-     - 100 fF
+   * - tap padding, each cell
+     - 16 fF on the inner line, 46 fF on the outer line, each 100 fF less
+       the tap's drawn wiring
    * - termination
      - 50 ohm rppd (8 um wide) in series with 2 x 4.9 pF
+   * - line feed, in each termination cell between the line and its choke
+     - 9.9 ohm rppd, 40 um wide
    * - DC block at each port
      - 1.8 pF
    * - supply decoupling
      - 38 pF of thin-oxide NMOS capacitors, beside 57 pF in series with
        3.3 ohm
+
+The feed holds each line below VDD by its collector current: at tt by
+about 120 mV on the inner line that carries a stage's inward devices, 80 mV
+on the one that carries the boost and 70 mV on the outer line that carries
+the outward devices. It keeps the swing at x and y clear of 1.6 V with the
+padding cut, and it damps the chokes, so that the lowest Rollett K is 8.5
+(sparam bench, slow_cold, capacitance extraction).
 
 The inductor model has a series resistance of 0.3 ohm per nH and a parallel
 resistance set for a Q of exactly 10 at 10 GHz (ind bench: Q of 13.6, 10.0
@@ -535,15 +448,15 @@ Bias
      - 2.35
      - 1.72
    * - unit current (mA)
-     - 0.506
-     - 0.404
-     - 0.594
-     - 0.429
+     - 0.502
+     - 0.402
+     - 0.589
+     - 0.427
    * - mirror error (%)
-     - +0.6
-     - -0.6
-     - +0.8
-     - +0.1
+     - -0.1
+     - -1.2
+     - -0.0
+     - -0.5
    * - on line (V)
      - 0.869
      - 0.907
@@ -562,13 +475,17 @@ Bias
    * - line fall, 90 to 10% (ns)
      - 11.1
      - 10.4
-     - 12.3
+     - 12.2
      - 10.5
-   * - collector rise at a DIR change (V)
-     - 0.113
-     - 0.094
-     - 0.117
-     - 0.107
+   * - collector kick at a DIR change, over the higher settled level (V)
+     - 0.145
+     - 0.122
+     - 0.150
+     - 0.132
+
+The collector lines now settle at levels that follow their currents through
+the feed resistors, so the bench takes the kick at a DIR change over the
+higher of the line's levels before and after the edge.
 
 Two inverters buffer DIR, so the four switch and clamp gates swing rail to
 rail from one threshold. The PMOS line switches are 108/0.13 um in 12
@@ -582,7 +499,7 @@ Layout
 
 .. image:: core_layout.png
 
-The core is one Magic cell of 444 by 251 um (111,400 um2 in the LVS of
+The core is one Magic cell of 444 by 251 um (111,390 um2 in the LVS of
 ``signoff/core.toml``), drawn by ``layout/core.tcl`` from the leaf layouts
 and mirror-symmetric about the boost. Its lower band holds the bias cell on
 the axis and the inner-line terminations, the middle band the DC blocks, the
@@ -591,12 +508,16 @@ axis and the outer-line terminations. The bias lines run on Metal4 strips
 through the middle band, and the boost crosses them over so that each line
 is the mirror image of the other. Every inductor node is a TopMetal2 pin:
 the outer-line taps (oa0 to oa3, ob3 to ob0) on the top edge and the
-inner-line taps with x and y on the bottom edge. The taps of the second
-cells and of the DC blocks run on TopMetal1 to columns over the decap's and
-the bias cell's ends, so that no riser crosses a termination MIM. rfa and
-rfb are Metal3 pins on the side edges and iref and dir on the bottom edge
-beside the axis. vss has TopMetal2 pins on all four edges and vdd on the top
-and bottom edges. The level above must join the pins of each supply.
+inner-line taps with x and y on the bottom edge. The choke pins koa and kob
+are on the top edge and kia and kib on the bottom edge, each beside its
+termination. The taps of the second cells and of the DC blocks run on
+TopMetal1 to columns over the decap's and the bias cell's ends, so that no
+riser crosses a termination MIM. The inner taps drop to their risers on
+5 um of Metal3 and x and y on 6.8 um, for 9.6 and 12.8 mA at 0.8 mA a unit.
+rfa and rfb are Metal3 pins on the side edges and iref and dir on the bottom
+edge beside the axis. vss has TopMetal2 pins on all four edges, on both
+halves of the top and bottom edges, and vdd on the top and bottom edges. The
+level above must join the pins of each supply.
 
 Every leaf and the core pass the kit's DRC and the LVS of signoff in their own
 configurations (``signoff/LEAF.toml`` and ``signoff/core.toml``). The

@@ -302,10 +302,11 @@ claim needed it.
        with wiring resistance.
      - Row ``core_rc_unit_current`` (every gain unit within 3% of iref/4,
        units bench) and the sparam rows ``core_rc_*`` at every corner in
-       ``signoff/core.toml``, extracted with wiring resistance. The units now
-       run at -3.5% to +2.4% of iref/4 there, against -46% to 0% before,
-       and S21 is 12.4 dB at tt. The unit row and the flatness rows miss
-       at the slow corners and stay on the pending list.
+       ``signoff/core.toml``, extracted with wiring resistance. S21 is now
+       15.2 dB at tt and 13.2 dB at slow_hot there. The units run at -4.1%
+       to +2.0% of iref/4, a spread that follows which vss pin the
+       extraction makes its port (design failures), so the unit row stays on
+       the pending list as a fault of the extraction.
    * - E2
      - Past compression the boost collector y reached 1.615 V at 6 dB past
        the 1 dB point at fast_cold, and 2.48 V at -0.4 dBm, with no row.
@@ -314,20 +315,99 @@ claim needed it.
        directions and prints the highest input with every collector at or
        below 1.6 V.
      - Row ``overdrive_margin`` (at least 6 dB above the input 1 dB point)
-       at every corner, 6.37 dB at fast_cold (sign-off run of the
+       at every corner, 6.18 dB at fast_cold (sign-off run of the
        amplifier), and the absolute maximum input in the datasheet.
    * - E3
      - The extracted wiring added 30 to 50 fF on every tap, x, y and the
        boost base nodes, and S21 fell from 20.6 dB (schematic) to 16.8 dB
        (extracted) at tt.
      - gain lost
-     - Each tap's padding capacitor is to give back the tap's extracted
-       wiring capacitance. The boost's base wiring is shorter (47 to 30 fF a
-       node).
-     - Not met yet: S21 at tt is 20.7 dB on the schematic, 16.4 dB with
-       wiring capacitance and 12.4 dB with wiring resistance too (sparam
-       bench). The padding has not been cut, and the item stays on the
-       pending list.
+     - Each tap's padding capacitor gives back the tap's extracted wiring
+       capacitance: CPI 16 fF and CPO 46 fF in place of 100 fF. The cut of
+       the inner taps needs the line feeds (L1 below) to hold the overdrive
+       row. The boost's base wiring is shorter (47 to 35 fF a node).
+     - ``make compare`` (schematic against capacitance extraction). Not
+       met: the schematic's padding is cut too and it carries no wire loads,
+       so at tt it gives 22.7 dB against 16.3 dB on the extraction.
+       With capacitance only the core lost 0.6 dB to the wider straps and
+       the boost's trunks (E6). The item stays on the pending list with its
+       three attempts.
+   * - E4
+     - Magic joins a device's bases at its base resistor's terminal, so the
+       bias branch (a one-cut stack and the resistor's head, 17 to 47 ohm)
+       stood in series with the bases, and S21 with wiring resistance was
+       12.4 dB at tt.
+     - gain lost
+     - Every base resistor hangs from its coupling capacitor's tap through
+       via arrays, and is drawn 2 um wide at the same value, so its head has
+       six contacts.
+     - ``make risers``: each coupling capacitor is 3.3 ohm (gain cells) and
+       4.2 ohm (boost) from its bases, against 5 ohm. The sparam rows
+       ``core_rc_*`` at every corner, with the ripple at most 1.3 dB.
+   * - E5
+     - Single-cut stacks put 7 to 11 ohm behind each capacitor plate and 3.5
+       to 5.6 ohm between each emitter and its ballast.
+     - gain lost
+     - Every plate stack is an array. Every emitter lands on its ballast
+       through 20 or 22 Via1 cuts, the reference's exactly as the gain
+       cells'.
+     - ``make risers``: the plates are 0.3 to 0.8 ohm from their line pins.
+       The emitters read 2.99 ohm (gain cells and reference) and 2.87 ohm
+       (boost), over the 1.5 ohm budget, because about 2.3 ohm lies inside
+       the kit's cells (design failures); that item is on the pending list.
+       S21 with wiring resistance is within 1.0 to 1.2 dB of the capacitance
+       extraction at every corner, over the 1 dB budget by up to 0.2 dB, and
+       that item is on the pending list too.
+   * - E6
+     - The inward collector strap and the core's inner-tap drops, 3 um of
+       Metal3, carry 9.6 mA at 0.8 mA a unit, 3.2 mA/um against 2 mA/um.
+     - device stress
+     - The inner strap, the inner pin and its hole and the core's inner
+       drops are 5 um of Metal3 (1.9 mA/um). The boost's x and y pins and
+       the core's x and y drops are 6.8 um of Metal3 and its trunks Metal3
+       and Metal4 in parallel (12.8 mA, 1.9 mA/um).
+     - The current stated beside each strap in the layout scripts.
+
+Review of the line feeds
+------------------------
+
+Cutting the inner taps' padding took the overdrive margin to 4.2 dB at
+fast_cold, so the plan gained a feed resistor of 10 ohm between each line
+and its choke, in the term cell, on a new pin of the core. One reviewer
+with only the specification and the changed plan worked cases through it by
+hand and with short decks of the kit's models. Headroom at slow_hot and
+slow_cold, stability at 10 GHz, noise, the feed's tolerance and the mirror
+shift (0.9% less unit current from the lower collector voltage) passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A 20 by 0.5 um feed has 58 contacts a head, 17.4 mA at the kit's
+       0.3 mA a contact, against 19.2 mA on an inner line at 0.8 mA a unit.
+     - device stress
+     - The feed is 40 by 1.25 um (9.9 ohm), 116 contacts a head (34.8 mA),
+       with about 290 and 700 Via1 cuts on its heads.
+     - The term schematic and its drawn layout (``signoff/term.toml``), and
+       the current stated beside the feed in ``layout/term.tcl``.
+   * - L2
+     - With the gain step, y carries about 25 units at code 15, so a code
+       change from 15 to 0 steps y's DC level by about 0.1 V through its
+       feed, which reaches the outward bases of stage B through their
+       coupling capacitors.
+     - large margin lost
+     - Not built yet. With the feeds the plan's figure of under 10 mV at a
+       code change becomes about 0.1 V, so the codestep bench must show the
+       settling and the outer line's peak, and the outward bases' time
+       constant is to be held under about 10 ns when the gain step is
+       built.
+     - Not built yet: the codestep rows.
 
 Review of the gain-step plan
 ----------------------------

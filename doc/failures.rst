@@ -342,45 +342,190 @@ Gain lost to the wiring resistance of the base nets
 ---------------------------------------------------
 
 Seen
-   Extracted with wiring resistance, the core gives 12.4 dB of S21 at tt
+   Extracted with wiring resistance, the core gave 12.4 dB of S21 at tt
    and 9.9 dB at slow_hot, with 3.1 to 3.2 dB of ripple at slow_hot and
    slow_cold, against 16.4 dB and 0.37 dB with capacitance only (sparam
    bench on both extractions, tt).
 
 Cause
    Magic extracts no wiring resistance to an npn13G2 and lumps the bases
-   of each device at one node of its base net. In every bdcell and in the
-   boost that node lies at the base resistor's end, 44 to 47 ohm (bdcell)
-   and 17 ohm (boost) of extracted wiring away from the coupling capacitor,
-   so the whole base net's resistance stands in series with the signal.
-   Moved to the capacitor's end in a copy of the extracted netlist, the same
-   run gave 13.7 dB. The remaining 2.7 dB has not been traced. The
-   extraction also puts 3.5 ohm (boost) and 5.6 ohm (other units) of
-   wiring between each emitter and its 44 ohm ballast, which adds to the
-   degeneration.
+   of each device at one node of its base net, which is the terminal of
+   the base resistor, the net's only resistor. Every base resistor hung at
+   the end of a one-cut stack, so 44 to 47 ohm (bdcell) and 17 ohm (boost)
+   of its head contact and vias stood in series with the signal. The
+   capacitor plates reached their taps through one TopVia1 cut and 2 x 2
+   arrays below it, 7 to 10 ohm each.
 
 Fix
-   None yet. The flatness rows on the resistance extraction and the gain
-   that E3 asks back stay on the pending list with their figures. The base
-   resistor's head and the emitter strap are the places to shorten.
+   Every plate stack is an array, 0.3 to 0.8 ohm from plate to line pin.
+   Each base resistor hangs from its coupling capacitor's bottom-plate tap.
+   A label on the tap roots the leaf's own extraction there, but the
+   core's flattened extraction drops the leaves' labels and roots the net
+   at the resistor's terminal again, which still left 22 and 43 ohm in the
+   gain cells. The base resistors are therefore drawn 2 um wide at the same
+   value (RBI 2/2.3 um, RBO 2/4.15 um, RBF and RBR 2/1.67 um), so that each
+   head has a bar of six contacts, and the bases now hang 3.3 ohm (gain
+   cells) and 4.2 ohm (boost) from their capacitors (``make risers``).
+   With the other fixes of this round, S21 with wiring resistance is
+   15.2 dB at tt and 13.2 dB at slow_hot, and the ripple is at most
+   1.3 dB (``signoff run signoff/core.toml``, sparam bench).
+
+Emitter landing above its budget
+--------------------------------
+
+Seen
+   Each emitter reads 2.99 ohm to its ballast in the gain cells and the
+   reference and 2.87 ohm in the boost (``make risers``), against the
+   1.5 ohm of the plan.
+
+Cause
+   About 2.3 to 2.5 ohm of it lies inside the kit's own cells: the eight
+   Via1 cuts on the npn13G2's emitter (about 1.1 ohm) and the ballast's
+   poly contact bar (about 1.15 ohm). Landings of 3, 6 and 20 Via1 cuts gave
+   5.55, 4.03 and 2.99 ohm in the gain cells, and landings of 11 and 22 cuts
+   gave 3.22 and 2.81 ohm in the boost. A landing that draws eight more cuts
+   over the kit's fixed npn13G2 gave 2.22 ohm and was not kept.
+
+Fix
+   None below the floor. The landings are drawn alike, so every unit reads
+   within 0.12 ohm of every other, which holds their currents together to
+   about 0.1%. The item stays on the pending list.
+
+Inner padding cut against the overdrive margin
+----------------------------------------------
+
+Seen
+   With each tap's padding cut by its extracted wiring (CPI from 100 to
+   16 fF, CPO from 100 to 46 fF), y reached 1.6 V only 4.16 dB past the
+   input 1 dB point at fast_cold and 5.33 dB at tt (overdrive bench,
+   ``signoff run signoff/cauda.toml``), against the 6 dB row.
+
+Cause
+   The lighter inner lines raise the gain up to x and y by more than they
+   move the output stage's 1 dB point, so the boost's collector reaches
+   1.6 V at a lower input. Three changes were run on copies of the
+   fast_cold deck: CPI at 50 fF gave 5.12 dB, 5 ohm in series with each
+   inner choke gave 5.23 dB, and CPI back at 100 fF gave 6.52 dB.
+
+Fix
+   Each line is fed from its choke through a 9.9 ohm resistor in the term
+   cell, on a new pin of the core, which holds each line 70 to 120 mV below
+   VDD at tt. With it both paddings are cut, and the margin is 6.18 dB at
+   fast_cold and 7.87 dB at tt (sign-off run). The feed also damps the
+   chokes, and the lowest Rollett K rose from 2.6 to 8.5. The plan was
+   changed and reviewed for it (design review, L1 and L2).
+
+Collector rise at a DIR edge with the feeds
+-------------------------------------------
+
+Seen
+   With the feeds the bias bench read a collector rise of 0.16 to 0.21 V at
+   a DIR change, against 0.09 to 0.12 V before and the 0.16 V row.
+
+Cause
+   The rise was taken over the line's level before the edge. A line that
+   loses its current now settles 80 to 120 mV higher than it started,
+   because its feed resistor no longer drops it, and that step was read as
+   part of the kick.
+
+Fix
+   The bench takes the rise over the higher of the settled levels before
+   and after the edge, which is the kick above where the line rests. It is
+   0.13 to 0.15 V (bias bench at every corner). The absolute collector
+   peak across both edges stays in row ``switch_vc_peak``.
+
+Reference units read as gain units
+----------------------------------
+
+Seen
+   With the feeds the units bench stopped at three corners: it found 28
+   reference units and 30 gain units on, against 4 and 54 (units bench,
+   post).
+
+Cause
+   The bench tells the diode-connected reference from the gain units by
+   Vbc. The split sat at -0.12 V, and the feeds bring the gain units'
+   collectors to 23 mV above their bases at slow_hot.
+
+Fix
+   The split is at 0 V: the reference sits at +35 to +45 mV and the gain
+   units at -23 mV or below at every corner. A test holds a gain unit at
+   -23 mV.
+
+Model term fitted with its choke
+--------------------------------
+
+Seen
+   With the feeds the model's S21 differed from the transistors' by 0.64 to
+   0.70 dB (model bench), against the 0.5 dB row.
+
+Cause
+   The term deck first hung the choke on the new feed pin, so the fitted
+   termination carried the choke, which the model also draws apart.
+
+Fix
+   The term deck leaves the feed pin open. The error is 0.02 dB at
+   fast_cold and 0.11 dB at slow_hot (model bench).
+
+Unit currents follow the pin that the extraction makes the port
+---------------------------------------------------------------
+
+Seen
+   Labelling the vss pins at the bottom and top edges of the right half,
+   over straps that were already drawn, mirrored the pattern of unit
+   currents: stage A's cells went from about 1% above stage B's to about
+   2% below (units bench, tt, core extracted with wiring resistance).
+   Reordering the same labels, with no metal changed, mirrored it back.
+
+Cause
+   The extraction makes one labelled piece of vss the port (the last one
+   labelled) and the bench grounds only that node, while the level above
+   joins every vss pin. The ground then sits about 1 mV higher on the half
+   away from that pin, which moves its units by 2 to 3%.
+
+Fix
+   None in the design. The row ``core_rc_unit_current`` stays on the
+   pending list as a fault of the extraction, with the unit row of the
+   capacitance extraction and the runs with both label orders standing in.
+
+Riser figure counted wiring capacitors as devices
+-------------------------------------------------
+
+Seen
+   ``make risers`` had given every inductor node's riser at most 0.40 ohm.
+   Read again, the same extraction gives 0.87 to 1.39 ohm from each pin to
+   the devices it feeds.
+
+Cause
+   The reader took every line that starts with C as a device, so the
+   extraction's wiring capacitors (Cw) made every node along a riser a
+   device end, and the figure stopped at the first of them.
+
+Fix
+   The reader skips wiring capacitors, and a test puts one halfway up a
+   riser. The honest figures include each leaf's own plate stack and bus
+   (0.3 to 0.8 ohm) and are over the 0.5 ohm budget, so they are on the
+   pending list.
 
 Boost collector wiring above the current limits
 -----------------------------------------------
 
 Seen
    At 0.8 mA a unit (fast_hot with margin) the boost's 16 units of one
-   direction put 12.8 mA on x or y. Each 3 um Metal3 pin carries at most
+   direction put 12.8 mA on x or y. Each 3 um Metal3 pin carried at most
    6 mA at Metal3's 2 mA/um, and the 0.8 um trunks and 1 um edge columns
-   are also too narrow (boost layout, by hand from its drawn widths).
+   were also too narrow (boost layout, by hand from its drawn widths).
 
 Cause
    The pins and trunks were drawn before the current limits were set for
    the fast_hot current.
 
 Fix
-   None yet. Wider pins, or Metal3 and Metal4 in parallel under them, need
-   the core's riser landings to move with them. The item stays on the
-   pending list.
+   The x and y pins are 6.8 um of Metal3 and the trunks Metal3 and Metal4
+   in parallel, all at 1.9 mA/um or less, and the core's x and y drops are
+   6.8 um wide. It cost x and y about 30 fF of wiring each (80 fF in the
+   boost's own extraction) and S21 about 0.5 dB at tt on the capacitance
+   extraction (sparam bench).
 
 Leaf strips that opened and shorted nets
 ----------------------------------------

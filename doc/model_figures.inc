@@ -13,37 +13,37 @@
      - Supply current
      - Model
    * - tt
-     - 16.80 dB
-     - 16.75 dB
-     - 16.73 dB
-     - 16.68 dB
-     - 0.057 dB
-     - 29.2 mA
-     - 29.2 mA
+     - 16.28 dB
+     - 16.24 dB
+     - 16.32 dB
+     - 16.28 dB
+     - 0.037 dB
+     - 29.1 mA
+     - 29.1 mA
    * - slow_cold
-     - 14.94 dB
-     - 14.87 dB
-     - 14.88 dB
+     - 14.77 dB
+     - 14.70 dB
      - 14.81 dB
-     - 0.065 dB
+     - 14.74 dB
+     - 0.075 dB
      - 23.4 mA
      - 23.4 mA
    * - slow_hot
-     - 14.29 dB
-     - 14.14 dB
-     - 14.23 dB
-     - 14.09 dB
-     - 0.147 dB
-     - 33.1 mA
-     - 33.1 mA
+     - 14.39 dB
+     - 14.28 dB
+     - 14.43 dB
+     - 14.32 dB
+     - 0.107 dB
+     - 34.1 mA
+     - 34.1 mA
    * - fast_cold
-     - 18.98 dB
-     - 18.99 dB
-     - 18.89 dB
-     - 18.90 dB
-     - 0.008 dB
-     - 25.4 mA
-     - 25.4 mA
+     - 17.86 dB
+     - 17.87 dB
+     - 17.91 dB
+     - 17.93 dB
+     - 0.015 dB
+     - 24.8 mA
+     - 24.8 mA
 
 The figures come from the model bench (``signoff sim signoff/cauda.toml model
 --samples 0``) on the extracted core at each corner. The supply current

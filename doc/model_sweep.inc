@@ -10,39 +10,39 @@
      - Gain, rev
      - Output P1dB, rev
    * - 7 GHz
-     - 17.3 dB
-     - -3.2 dBm
-     - 17.2 dB
-     - -3.2 dBm
+     - 16.1 dB
+     - -3.8 dBm
+     - 16.1 dB
+     - -3.8 dBm
    * - 8 GHz
-     - 17.0 dB
-     - -3.2 dBm
-     - 17.0 dB
-     - -3.2 dBm
+     - 16.2 dB
+     - -3.7 dBm
+     - 16.2 dB
+     - -3.7 dBm
    * - 9 GHz
-     - 16.8 dB
-     - -3.2 dBm
-     - 16.8 dB
-     - -3.2 dBm
+     - 16.3 dB
+     - -3.6 dBm
+     - 16.3 dB
+     - -3.6 dBm
    * - 10 GHz
-     - 16.7 dB
-     - -3.3 dBm
-     - 16.7 dB
-     - -3.3 dBm
+     - 16.2 dB
+     - -3.6 dBm
+     - 16.3 dB
+     - -3.6 dBm
    * - 11 GHz
-     - 16.7 dB
-     - -3.3 dBm
-     - 16.6 dB
-     - -3.3 dBm
+     - 16.1 dB
+     - -3.6 dBm
+     - 16.1 dB
+     - -3.6 dBm
    * - 12 GHz
-     - 16.7 dB
-     - -3.3 dBm
-     - 16.6 dB
-     - -3.4 dBm
+     - 15.8 dB
+     - -3.7 dBm
+     - 15.9 dB
+     - -3.7 dBm
    * - 13 GHz
-     - 16.7 dB
-     - -3.4 dBm
-     - 16.7 dB
-     - -3.4 dBm
+     - 15.5 dB
+     - -3.7 dBm
+     - 15.5 dB
+     - -3.7 dBm
 
 All 224 points ran.

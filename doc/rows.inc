@@ -12,71 +12,71 @@
      - Netlist
    * - bdcell_vc_peak
      - bdcell
-     - 1.356 V
-     - 1.422 V
+     - 1.297 V
+     - 1.366 V
      - fast_cold
      - at most 1.6 V
      - extracted
    * - bdcell_gm_spread
      - bdcell
-     - 0.01567
-     - 0.01567
+     - 0.01792
+     - 0.01792
      - tt, sigma/mean of 30 samples
      - at most 0.05
      - extracted
    * - mirror_error
      - bias
-     - 0.5677 %
-     - 0.8441 %
-     - slow_hot
+     - 0.09683 %
+     - 1.15 %
+     - slow_cold
      - at most 6 %
      - extracted
    * - bias_vc_rise
      - bias
-     - 0.1135 V
-     - 0.1166 V
+     - 0.1449 V
+     - 0.1499 V
      - slow_hot
      - at most 0.16 V
      - extracted
    * - boost_gm_spread
      - boost
-     - 0.01091
-     - 0.01091
+     - 0.01077
+     - 0.01077
      - tt, sigma/mean of 30 samples
      - at most 0.05
      - extracted
    * - p1db_fwd
      - compress
-     - -2.299 dBm
-     - -4.814 dBm
+     - -2 dBm
+     - -4.371 dBm
      - slow_cold
      - at least -15 dBm
      - extracted
    * - p1db_rev
      - compress
-     - -2.296 dBm
-     - -4.812 dBm
+     - -2 dBm
+     - -4.372 dBm
      - slow_cold
      - at least -15 dBm
      - extracted
    * - vc_peak
      - compress
-     - 1.409 V
-     - 1.438 V
+     - 1.348 V
+     - 1.417 V
      - fast_cold
      - at most 1.6 V
      - extracted
    * - function_tt
      - function
-     - 16.37 dB
-     - 16.37 dB
+     - 16.27 dB
+     - 16.27 dB
      - tt
      - at least 9 dB
      - extracted
    * - function
      - function
-     - 16.37 dB
-     - 14.17 dB
+     - 16.27 dB
+     - 14.39 dB
      - slow_hot
      - at least 9 dB
      - extracted
@@ -89,148 +89,148 @@
      - model only
    * - match_gain_dir_levels
      - match
-     - 0.2475 dB
-     - 0.2536 dB
-     - slow_cold dir_margin=0.3 sample 30
+     - 0.2268 dB
+     - 0.2573 dB
+     - fast_cold dir_margin=0.3 sample 8
      - at most 1 dB
      - extracted
    * - match_phase_dir_levels
      - match
-     - 1.531 deg
-     - 1.531 deg
-     - tt dir_margin=0.3 sample 12
+     - 1.077 deg
+     - 1.106 deg
+     - slow_hot dir_margin=0.3 sample 24
      - at most 10 deg
      - extracted
    * - match_gain
      - match
-     - 0.2476 dB
-     - 0.2536 dB
-     - slow_cold sample 30
+     - 0.2268 dB
+     - 0.2574 dB
+     - fast_cold sample 8
      - at most 1 dB
      - extracted
    * - match_phase
      - match
-     - 1.531 deg
-     - 1.531 deg
-     - tt sample 12
+     - 1.077 deg
+     - 1.107 deg
+     - slow_hot sample 24
      - at most 10 deg
      - extracted
    * - model_gain
      - model
-     - 16.14 dB
-     - 13.84 dB
+     - 16.24 dB
+     - 14.28 dB
      - slow_hot
      - at least 9 dB
      - extracted
    * - model_s21
      - model
-     - 0.2394 dB
-     - 0.3386 dB
+     - 0.03697 dB
+     - 0.1071 dB
      - slow_hot
      - at most 0.5 dB
      - extracted
    * - nf_fwd
      - noise
      - 6.599 dB
-     - 7.62 dB
+     - 7.488 dB
      - slow_hot
      - at most 6 (stretch) dB
      - extracted
    * - nf_rev
      - noise
-     - 6.594 dB
-     - 7.615 dB
+     - 6.592 dB
+     - 7.48 dB
      - slow_hot
      - at most 6 (stretch) dB
      - extracted
    * - overdrive_margin
      - overdrive
-     - 7.255 dB
-     - 6.372 dB
+     - 7.865 dB
+     - 6.177 dB
      - fast_cold
      - at least 6 dB
      - extracted
    * - s21_fwd
      - sparam
-     - 16.38 dB
-     - 14.17 dB
+     - 16.28 dB
+     - 14.39 dB
      - slow_hot
      - at least 9 dB
      - extracted
    * - s21_rev
      - sparam
-     - 16.41 dB
-     - 14.2 dB
+     - 16.32 dB
+     - 14.43 dB
      - slow_hot
      - at least 9 dB
      - extracted
    * - flat_fwd
      - sparam
-     - 0.3716 dB
-     - 0.5844 dB
+     - 1.527 dB
+     - 1.854 dB
      - slow_cold
      - at most 3 dB
      - extracted
    * - flat_rev
      - sparam
-     - 0.3733 dB
-     - 0.5851 dB
+     - 1.525 dB
+     - 1.851 dB
      - slow_cold
      - at most 3 dB
      - extracted
    * - s11_fwd
      - sparam
-     - -14.19 dB
-     - -13.26 dB
-     - slow_hot
+     - -16.23 dB
+     - -14.85 dB
+     - fast_cold
      - at most -7 dB
      - extracted
    * - s22_fwd
      - sparam
-     - -16.64 dB
-     - -15.25 dB
+     - -21.15 dB
+     - -19.45 dB
      - slow_hot
      - at most -7 dB
      - extracted
    * - s11_rev
      - sparam
-     - -14.17 dB
-     - -13.24 dB
-     - slow_hot
+     - -16.26 dB
+     - -14.88 dB
+     - fast_cold
      - at most -7 dB
      - extracted
    * - s22_rev
      - sparam
-     - -16.67 dB
-     - -15.27 dB
+     - -21.18 dB
+     - -19.48 dB
      - slow_hot
      - at most -7 dB
      - extracted
    * - s12_fwd
      - sparam
-     - -75.74 dB
-     - -71.58 dB
+     - -72.82 dB
+     - -68.27 dB
      - slow_hot
      - at most -30 dB
      - extracted
    * - s12_rev
      - sparam
-     - -75.76 dB
-     - -71.58 dB
+     - -72.81 dB
+     - -68.27 dB
      - slow_hot
      - at most -30 dB
      - extracted
    * - k_fwd
      - sparam
-     - 3.318
-     - 2.672
+     - 9.944
+     - 8.51
      - slow_cold
      - at least 1
      - extracted
    * - k_rev
      - sparam
-     - 3.308
-     - 2.666
+     - 9.903
+     - 8.479
      - slow_cold
      - at least 1
      - extracted
@@ -243,22 +243,22 @@
      - extracted
    * - mirror_error_dir_levels
      - supply
-     - 0.5702 %
-     - 0.8392 %
-     - slow_hot dir_margin=0.3
+     - 0.0944 %
+     - 1.154 %
+     - slow_cold dir_margin=0.3
      - at most 6 %
      - extracted
    * - idd
      - supply
-     - 29.32 mA
-     - 29.32 mA
+     - 29.14 mA
+     - 29.14 mA
      - tt
      - at most 64 mA
      - extracted
    * - switch_vc_peak
      - switchover
-     - 1.321 V
-     - 1.397 V
+     - 1.267 V
+     - 1.345 V
      - fast_cold
      - at most 1.6 V
      - extracted
@@ -271,16 +271,16 @@
      - extracted
    * - s21_tempco
      - tempco
-     - 0.2152 dB
-     - 0.366 dB
+     - 0.2095 dB
+     - 0.3846 dB
      - slow_cold, slow_hot
      - at most 1.5 dB
      - extracted
    * - unit_current
      - units
-     - 0.5895 %
-     - 0.8948 %
-     - slow_hot
+     - 0.3013 %
+     - 1.296 %
+     - slow_cold
      - at most 3 %
      - extracted
 

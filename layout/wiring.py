@@ -11,6 +11,7 @@ def read(path):
     """Wire resistors and devices of a flat netlist extracted with wiring resistance.
 
     Devices come back as (name, model, terminals), terminals in netlist order.
+    Wiring capacitors (Cw) are no devices: their nodes lie along the wires.
     """
     try:
         lines = open(path).read().splitlines()
@@ -31,6 +32,8 @@ def read(path):
             if value <= 0:
                 raise WiringError(f"{path}: resistor of {value} ohm in {line!r}")
             resistors.append((words[1], words[2], value))
+        elif words[0].startswith("Cw"):
+            continue
         elif words[0][0] in "XRCMQ":
             nodes = []
             for word in words[1:]:

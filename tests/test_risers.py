@@ -56,3 +56,14 @@ def test_refuses_a_garbled_resistor(tmp_path):
 def test_refuses_a_missing_file(tmp_path):
     with pytest.raises(risers.RiserError):
         risers.read_netlist(tmp_path / "none.spice")
+
+
+def test_wire_capacitors_are_no_devices(tmp_path):
+    # a wire capacitor halfway up the riser must not end it there
+    path = netlist(tmp_path, [
+        "Rw0 oa1 oa1__n1 0.2",
+        "Rw1 oa1__n1 oa1__a 0.3",
+        "Cw0 oa1__n1 vss 1e-15",
+        "X0 oa1__a vss cap_cmim l=8u w=8u"])
+    resistors, terminals = risers.read_netlist(path)
+    assert risers.riser(resistors, terminals, "oa1") == pytest.approx(0.5, rel=1e-9)
