@@ -4,7 +4,7 @@ Corner crossings
 The sign-off corners cover slow and cold, slow and hot, and fast and cold.
 Three more crossings that the specification's ranges allow were run once
 outside CI with ``make crossings``, on the shortest bench of each block and
-the sparam and supply benches of the whole amplifier. Every run used the
+the sparam, supply and overdrive benches of the whole amplifier. Every run used the
 core and leaves extracted from their layouts, the reference proportional to
 absolute temperature, and no mismatch. The configuration is
 ``benches/crossings.toml``, which adds these corners to the sign-off one.
@@ -97,23 +97,26 @@ in the terminations and the padding cut by the drawn wiring).
      - 63.8
    * - highest safe input less the input 1 dB point (dB)
      - overdrive
-     - not measured
+     - 5.94 (Gear)
      - 7.15
-     - not measured
+     - 8.71 (Gear)
 
-Two figures are not met or not measured, and are listed here:
+Two figures miss their rows at fast_hot, and are listed here:
 
-- The collector kick at a DIR change is 0.173 V at fast_hot, over the
-  0.16 V of row ``bias_vc_rise`` (0.135 V before the line feeds). It stays
-  within the sign-off corners (0.150 V at slow_hot). The line that loses its
-  current now also settles 80 to 120 mV higher, and the kick rides on
-  that. The collector peak itself stays below 1.6 V, since the line starts
-  below VDD by the same drop.
-- The overdrive bench stops with "timestep too small" at 20 ns (the step at
-  about -2 dBm, far past the 1.6 V point) at fast_hot and at fast_slowpass,
-  in the boost's reverse device, whose collector x swings hardest, so no
-  margin is read there. A run of the fast_hot deck with Gear integration
-  was tried (see below).
+- The collector kick at a DIR change is 0.173 V, over the 0.16 V of row
+  ``bias_vc_rise`` (0.135 V before the line feeds). It stays within the
+  sign-off corners (0.150 V at slow_hot). The line that loses its current
+  now also settles 80 to 120 mV higher, and the kick rides on that. The
+  collector peak itself is 1.20 V (bias bench), since the line starts below
+  VDD by the same drop.
+- The overdrive margin is 5.94 dB, 0.06 dB under the 6 dB of row
+  ``overdrive_margin``: y reaches 1.6 V at -10.0 dBm, against an input
+  1 dB point of -16.0 dBm. The bench as it stands stops with "timestep too
+  small" at 20 ns (the step near -2 dBm, far past the 1.6 V point) at
+  fast_hot and at fast_slowpass, in the boost's reverse device, whose
+  collector x swings hardest. Both figures marked Gear come from the same
+  decks run once by hand with ``method=gear`` added to their options. A
+  larger feed resistor would lower the lines further and add margin.
 
 The crossing of fast transistors with slow passives still has the least
 stability margin, but the feed resistors damp the chokes, so that K is 5.27

@@ -159,10 +159,9 @@ loads, which leaves the bias lines a few millivolts above the core's. The
 fit therefore moves each transfer term to the core's bias-line voltage,
 interpolating between the two reference levels.
 
-The agreement table below and the compression sweep after it were made on
-the previous drawn core, before its ground grid, and were not rerun on this
-one. On this core the model's error is 0.04 dB at tt and 0.11 dB at
-slow_hot (model bench, ``signoff run signoff/cauda.toml``).
+The agreement table below is written by ``make model-table``, which runs
+the model bench at the four corners on the core extracted with wiring
+capacitance, and gives the same errors as the sign-off run.
 
 .. include:: model_figures.inc
 
@@ -174,11 +173,11 @@ both directions. Failed points are listed under the table.
 
 .. image:: model_sweep.png
 
-The model's output P1dB at 10 GHz is -3.3 dBm (``make sweep``, model fitted
-by the model bench at tt on the previous core extracted with wiring
-capacitance), about 1.3 dB earlier than
-the transistors, which reach -2.0 dBm (compress bench, tt, previous core, capacitance extraction). Its law limits the
-current of each device and leaves out the collector swing.
+The model's output P1dB at 10 GHz is -3.6 dBm (``make sweep``, model fitted
+by the model bench at tt on the core extracted with wiring capacitance),
+about 1.6 dB earlier than the transistors, which reach -2.0 dBm (compress
+bench, tt, capacitance extraction). Its law limits the current of each
+device and leaves out the collector swing.
 
 Schematic and extracted core
 ----------------------------
