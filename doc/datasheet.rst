@@ -61,7 +61,7 @@ the two directions differ only by mismatch.
 
 The iref pin expects the current of a constant-gm bias generator, which
 rises with absolute temperature. Each unit's gm then holds over temperature,
-and S21 at 10 GHz changes by at most 0.37 dB from -20 to 85 C (tempco bench,
+and S21 at 10 GHz changes by at most 0.38 dB from -20 to 85 C (tempco bench,
 slow_cold, capacitance extraction). The benches draw it from a PMOS mirror on VDD.
 
 Performance over corners
