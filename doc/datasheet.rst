@@ -272,9 +272,9 @@ benches).
 The reverse figures agree with the forward ones within 0.06 dB. With wiring
 resistance S21 lies 0.98 to 1.19 dB below the capacitance-only figure,
 over the 1 dB budget at three corners. Of that, about 0.6 dB is the
-resistance of the vss grid and most of the rest the emitter landings (sparam
-bench at tt on copies of the extracted netlist with one group of wiring
-resistors shorted). The unit currents on the resistance extraction depend
+resistance of the vss grid and about 0.4 dB the emitter landings (sparam
+bench at tt on copies of an earlier extraction, before the boost was
+redrawn, with one group of wiring resistors shorted at a time). The unit currents on the resistance extraction depend
 on which vss pin the extraction makes its port, since the bench grounds
 that pin alone while the level above joins them all: labelling the same
 pins in the other order mirrors the pattern. Both items are on the pending
