@@ -53,6 +53,7 @@ set x_tia [expr {$column_oa1 - $riser / 2 - 4.5 - $width(term)}]
 set x_oa3 [expr {$x_toa + $width(term) / 2}]
 set x_ia0 [expr {$x_tia + $width(term) / 2}]
 set x_left [expr {min($x_dca, $x_toa, $x_tia) - $gap - $edge}]
+# feed pins, 39 um into each term and 64.5 to 67.7 um up it
 set x_koa [expr {$x_toa + 39}]
 set x_kia [expr {$x_tia + 39}]
 set x_right [expr {-$x_left}]
