@@ -112,7 +112,9 @@ paint via2
 paint via3
 
 # join the bottom head to the feed pin on Metal2 to Metal4
-# About 700 Via1 cuts take the 19 mA down from the head's Metal1.
+# About 700 Via1 cuts take the 19 mA down from the head's Metal1. The
+# core's pin reads 1.19 ohm to RF's terminal (make risers), in series with
+# the feed.
 box values [expr {$rf_x + 0.02}]um 65um [expr {$rf_x + 39.98}]um [expr {$rf_y - 0.13}]um
 paint m1
 box values ${rf_x}um 64.5um [expr {$rf_x + 40}]um 67.7um
