@@ -60,9 +60,13 @@ the two directions differ only by mismatch.
      -
 
 The iref pin expects the current of a constant-gm bias generator, which
-rises with absolute temperature. Each unit's gm then holds over temperature,
-and S21 at 10 GHz changes by at most 0.38 dB from -20 to 85 C (tempco bench,
-slow_cold, capacitance extraction). The benches draw it from a PMOS mirror on VDD.
+rises with absolute temperature. Each unit's gm then holds over temperature.
+The benches draw it from a PMOS mirror on VDD. With that mirror, S21 at
+10 GHz changes by 0.38 dB from -20 to 85 C (tempco bench, slow_cold,
+capacitance extraction). The mirror delivers less than the pin's current
+when cold (1.63 mA at slow_cold in the bias table, against 1.69 mA), and a
+source that gives exactly the pin's current sees a larger change, within
+the 1.5 dB of row ``s21_tempco``.
 
 Performance over corners
 ------------------------
@@ -336,8 +340,12 @@ input 1 dB compression point.
      - -13.2
      - 6.18
 
-The margin is smallest at fast_cold, where it holds the 6 dB of the
-overdrive row by 0.18 dB. It rests on the feed resistors, which hold each
+Of these four corners the margin is smallest at fast_cold, where it holds
+the 6 dB of the overdrive row by 0.18 dB. With fast transistors at 85 C it
+is smaller, and it fails the 6 dB of the overdrive row at 1.26 V as at
+1.14 V. The table rates the sign-off corners only, and a fast part at 85 C
+reaches 1.6 V at a lower input than the slow_hot row (-10.0 dBm at 1.14 V,
+see Corner crossings). The margin rests on the feed resistors, which hold each
 line below VDD by its collector current times 9.9 ohm. Note that the
 minimum BVceo is 1.4 V, so the margin to the device's own limit is smaller
 at the worst process.
