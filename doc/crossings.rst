@@ -118,7 +118,8 @@ Two figures miss their rows at fast_hot, and are listed here:
   decks run once by hand with ``method=gear`` added to their options. A
   larger feed resistor would lower the lines further and add margin.
   fast_hot is run at 1.14 V. At 1.26 V the overdrive margin is smaller
-  again, and it fails row ``overdrive_margin`` there too.
+  again, and it fails row ``overdrive_margin`` there too (overdrive bench
+  run once outside CI, core extracted with wiring resistance).
 
 The crossing of fast transistors with slow passives still has the least
 stability margin, but the feed resistors damp the chokes, so that K is 5.27

@@ -66,7 +66,8 @@ The benches draw it from a PMOS mirror on VDD. With that mirror, S21 at
 capacitance extraction). The mirror delivers less than the pin's current
 when cold (1.63 mA at slow_cold in the bias table, against 1.69 mA), and a
 source that gives exactly the pin's current sees a larger change, within
-the 1.5 dB of row ``s21_tempco``.
+the 1.5 dB of row ``s21_tempco`` (tempco bench run once outside CI, core
+extracted with wiring resistance).
 
 Performance over corners
 ------------------------
