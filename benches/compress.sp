@@ -23,7 +23,9 @@ Rsb srcb rfb 50
 
 * Solve with KLU: the extracted core's wiring capacitors fill in the matrix,
 * and the sparse solver takes several times as long on this transient.
-.options klu
+* Every node has 1 nS to ground (rshunt), so that no gmin step of the
+* operating point drives an HBT's self-heating node to NaN.
+.options klu rshunt=1e9
 
 .control
 set wr_singlescale

@@ -52,9 +52,9 @@ in the terminations and the padding cut by the drawn wiring).
      - 19.9
    * - highest S11, 8 to 12 GHz (dB)
      - sparam
-     - -14.9
-     - -15.1
-     - -17.2
+     - -15.2
+     - -15.4
+     - -17.3
    * - lowest Rollett K, 0.1 to 40 GHz
      - sparam
      - 12.1
@@ -97,11 +97,12 @@ in the terminations and the padding cut by the drawn wiring).
      - 63.8
    * - highest safe input less the input 1 dB point (dB)
      - overdrive
-     - 5.94 (Gear)
-     - 7.15
-     - 8.71 (Gear)
+     - 6.02
+     - 7.13
+     - 8.87
 
-Two figures miss their rows at fast_hot, and are listed here:
+One figure misses its row at fast_hot, and one is within 0.02 dB of its
+row there; both are listed here:
 
 - The collector kick at a DIR change is 0.173 V, over the 0.16 V of row
   ``bias_vc_rise`` (0.135 V before the line feeds). It stays within the
@@ -109,17 +110,13 @@ Two figures miss their rows at fast_hot, and are listed here:
   now also settles 80 to 120 mV higher, and the kick rides on that. The
   collector peak itself is 1.20 V (bias bench), since the line starts below
   VDD by the same drop.
-- The overdrive margin is 5.94 dB, 0.06 dB under the 6 dB of row
-  ``overdrive_margin``: y reaches 1.6 V at -10.0 dBm, against an input
-  1 dB point of -16.0 dBm. The bench as it stands stops with "timestep too
-  small" at 20 ns (the step near -2 dBm, far past the 1.6 V point) at
-  fast_hot and at fast_slowpass, in the boost's reverse device, whose
-  collector x swings hardest. Both figures marked Gear come from the same
-  decks run once by hand with ``method=gear`` added to their options. A
-  larger feed resistor would lower the lines further and add margin.
-  fast_hot is run at 1.14 V. At 1.26 V the overdrive margin is smaller
-  again, and it fails row ``overdrive_margin`` there too (overdrive bench
-  run once outside CI, core extracted with wiring resistance).
+- The overdrive margin is 6.02 dB, 0.02 dB over the 6 dB of row
+  ``overdrive_margin``: a collector reaches 1.6 V at -10.2 dBm, against an
+  input 1 dB point of -16.1 dBm. A larger feed resistor would lower the
+  lines further and add margin. fast_hot is run at 1.14 V. At 1.26 V the
+  margin is 3.26 dB (1.6 V at -12.9 dBm), and it fails row
+  ``overdrive_margin`` there (overdrive bench run once outside CI with
+  fast_hot's models and temperature at 1.26 V, capacitance extraction).
 
 The crossing of fast transistors with slow passives still has the least
 stability margin, but the feed resistors damp the chokes, so that K is 5.27

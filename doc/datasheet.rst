@@ -214,7 +214,7 @@ its vss on a TopMetal1 strip, the gain cells each ballast through its own
 cuts into a via'd rail, and TopMetal2 straps at most 26 um wide join the
 strips to vss pins on all four edges. The reference is a row of four gain
 units between two dummies, drawn with the gain cells' unit, ballast and
-ground landing, and its ground is one 20 um strap to the gain cells' strap
+ground landing, and its ground is one 18.65 um strap to the gain cells' strap
 under the boost that carries nothing else. The base resistor of the
 reference (RBR, 1.76 kohm) is 1.76 times the gain devices' base resistance
 per unit, and RBL (19 kohm from iref to vss) bleeds part of iref. Together
@@ -240,14 +240,14 @@ benches).
    * - S21 at 10 GHz, forward (dB)
      - C
      - 16.28
-     - 14.77
+     - 14.78
      - 14.39
      - 17.86
    * - S21 at 10 GHz, forward (dB)
      - RC
-     - 15.23
-     - 13.73
-     - 13.20
+     - 15.22
+     - 13.72
+     - 13.19
      - 16.88
    * - S12 at 10 GHz, forward (dB)
      - C
@@ -257,10 +257,10 @@ benches).
      - -77.8
    * - S12 at 10 GHz, forward (dB)
      - RC
-     - -59.1
-     - -59.3
+     - -59.0
      - -59.2
-     - -58.6
+     - -59.1
+     - -58.5
    * - Gain units against iref/4, lowest and highest (%)
      - C
      - -0.3 / +0.1
@@ -269,13 +269,13 @@ benches).
      - -0.7 / -0.3
    * - Gain units against iref/4, lowest and highest (%)
      - RC
-     - -3.2 / +1.3
-     - -3.9 / -0.1
-     - -4.1 / -0.4
-     - -3.1 / +2.0
+     - -3.2 / +1.5
+     - -3.9 / +0.1
+     - -4.1 / -0.2
+     - -3.0 / +2.2
 
-The reverse figures agree with the forward ones within 0.06 dB. With wiring
-resistance S21 lies 0.98 to 1.19 dB below the capacitance-only figure,
+The reverse figures agree with the forward ones within 0.07 dB. With wiring
+resistance S21 lies 0.98 to 1.20 dB below the capacitance-only figure,
 over the 1 dB budget at three corners. Of that, about 0.6 dB is the
 resistance of the vss grid and about 0.4 dB the emitter landings (sparam
 bench at tt on copies of an earlier extraction, before the boost was
@@ -306,7 +306,7 @@ over their budget are on the pending list.
      - 2.99, 2.87 ohm, of which about 2.3 ohm lies inside the kit's cells
    * - inductor-node riser, pin to the devices it feeds
      - 0.5 ohm
-     - 0.87 to 1.39 ohm, with each leaf's own plate stack and bus
+     - 0.86 to 1.39 ohm, with each leaf's own plate stack and bus
    * - choke-pin riser, pin to the feed resistor
      - 0.5 ohm
      - 1.19 ohm, in series with the 9.9 ohm feed
@@ -330,7 +330,7 @@ input 1 dB compression point.
      - Margin over the input 1 dB point (dB)
    * - tt
      - -9.5
-     - 7.87
+     - 7.85
    * - slow_cold
      - -5.3
      - 12.9
@@ -339,14 +339,15 @@ input 1 dB compression point.
      - 10.1
    * - fast_cold
      - -13.2
-     - 6.18
+     - 6.16
 
 Of these four corners the margin is smallest at fast_cold, where it holds
-the 6 dB of the overdrive row by 0.18 dB. With fast transistors at 85 C it
-is smaller, and it fails the 6 dB of the overdrive row at 1.26 V as at
-1.14 V. The table rates the sign-off corners only, and a fast part at 85 C
-reaches 1.6 V at a lower input than the slow_hot row (-10.0 dBm at 1.14 V,
-see Corner crossings). The margin rests on the feed resistors, which hold each
+the 6 dB of the overdrive row by 0.16 dB. With fast transistors at 85 C it
+is smaller: 6.02 dB at 1.14 V, and 3.26 dB at 1.26 V, which fails the 6 dB
+of the overdrive row (overdrive bench run once outside CI at each supply,
+capacitance extraction). The table rates the sign-off corners only, and a
+fast part at 85 C reaches 1.6 V at a lower input than the slow_hot row
+(-10.2 dBm at 1.14 V and -12.9 dBm at 1.26 V, see Corner crossings). The margin rests on the feed resistors, which hold each
 line below VDD by its collector current times 9.9 ohm. Note that the
 minimum BVceo is 1.4 V, so the margin to the device's own limit is smaller
 at the worst process.
@@ -507,7 +508,7 @@ Layout
 
 .. image:: core_layout.png
 
-The core is one Magic cell of 444 by 251 um (111,390 um2 in the LVS of
+The core is one Magic cell of 452 by 251 um (113,400 um2 in the LVS of
 ``signoff/core.toml``), drawn by ``layout/core.tcl`` from the leaf layouts
 and mirror-symmetric about the boost. Its lower band holds the bias cell on
 the axis and the inner-line terminations, the middle band the DC blocks, the
@@ -519,8 +520,10 @@ the outer-line taps (oa0 to oa3, ob3 to ob0) on the top edge and the
 inner-line taps with x and y on the bottom edge. The choke pins koa and kob
 are on the top edge and kia and kib on the bottom edge, each beside its
 termination. The taps of the second cells and of the DC blocks run on
-TopMetal1 to columns over the decap's and the bias cell's ends, so that no
-riser crosses a termination MIM. The inner taps drop to their risers on
+TopMetal1 to columns 11 and 22 um beside the second cells' risers, so that
+no riser crosses a termination MIM. TopMetal2 lines that run side by side
+for over 50 um keep 5 um apart, the kit's space beside a line wider than
+5 um. The inner taps drop to their risers on
 5 um of Metal3 and x and y on 6.8 um, for 9.6 and 12.8 mA at 0.8 mA a unit.
 rfa and rfb are Metal3 pins on the side edges and iref and dir on the bottom
 edge beside the axis. vss has TopMetal2 pins on all four edges, on both
@@ -528,5 +531,12 @@ halves of the top and bottom edges, and vdd on the top and bottom edges. The
 level above must join the pins of each supply.
 
 Every leaf and the core pass the kit's DRC and the LVS of signoff in their own
-configurations (``signoff/LEAF.toml`` and ``signoff/core.toml``). The
-picture is written by ``make picture``.
+configurations (``signoff/LEAF.toml`` and ``signoff/core.toml``). The kit's
+deck passes some spaces beside wide lines and some N+ Activ far from a
+substrate tie without reporting them, so the wide-line spaces of Metal1 to
+Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) and the 20 um
+latch-up distance to a tie (LU.b) were also measured on every leaf and the
+core as the rules are worded, by a KLayout run outside the project's
+checks, with no violation. In the bias cell a substrate tie runs between
+the line capacitor pairs and beside the inner ones for LU.b. The picture is
+written by ``make picture``.

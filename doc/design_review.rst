@@ -315,7 +315,7 @@ claim needed it.
        directions and prints the highest input with every collector at or
        below 1.6 V.
      - Row ``overdrive_margin`` (at least 6 dB above the input 1 dB point)
-       at every corner, 6.18 dB at fast_cold (sign-off run of the
+       at every corner, 6.16 dB at fast_cold (sign-off run of the
        amplifier), and the absolute maximum input in the datasheet.
    * - E3
      - The extracted wiring added 30 to 50 fF on every tap, x, y and the

@@ -545,3 +545,55 @@ Fix
    The term's Metal5 rail reaches up under the MIMs, and the decap's
    windows lie between one column's plate and the next. Both leaves pass
    DRC and LVS.
+
+Spaces beside wide lines and a latch-up distance that the kit's deck passed
+---------------------------------------------------------------------------
+
+Seen
+   Measured as the rules are worded, by a KLayout run outside the project's
+   checks, the leaves and the core broke four rules that the kit's deck in
+   signoff's drc passed: M1.e (0.18 um between each emitter landing and its
+   row's tie, 19 in bdcell and 4 in bias), M2.e (0.23 um between the units'
+   base plates and the collector bus, as many), TM2.bR (3 to 4.5 um between
+   TopMetal2 straps and risers over runs of 84 to 119 um, 20 in the core)
+   and LU.b (N+ Activ of the middle line capacitors up to 46 um from a
+   substrate tie, 6 in bias).
+
+Cause
+   Those spaces were drawn to the plain space of their layer, not the larger
+   one beside a wide line, and the capacitors were tied only at the cell's
+   side edges and below. The kit's deck checks the wide-line spaces against
+   a layer's own wide part and reported none of them, and it flags only N+
+   Activ with no tie within 20 um at all.
+
+Fix
+   The units' tie row starts 0.04 um higher and the collector bus 0.01 um
+   higher, the TopMetal2 straps, risers and columns keep 5 um apart, and in
+   the bias cell the inner capacitor pair moved 0.4 um in for a tie between
+   the pairs and another beside the inner capacitor. The same run finds no
+   violation in any leaf or in the core (no capacitor Activ is more than
+   11.7 um from a tie), and the kit's DRC and signoff's LVS pass.
+
+Compression decks lost their operating point
+--------------------------------------------
+
+Seen
+   With the core's wide-line spaces and the bias cell's ties redrawn, the
+   compress and overdrive benches gave no value at tt (forward) and at
+   slow_hot (reverse) in ``signoff run signoff/cauda.toml``: the
+   temperature limiting function received NaN in dynamic gmin stepping,
+   and true gmin stepping, source stepping and the transient operating
+   point then all failed.
+
+Cause
+   As in the boost deck's failure above, which of the decks' solves falls
+   into the NaN moves with any small change to the extracted netlist.
+
+Fix
+   The compress and overdrive decks give every node 1 nS to ground
+   (``rshunt=1e9``), as the bdcell and boost decks do. All four runs then
+   converge (``signoff sim`` of each bench at tt and slow_hot), and the
+   overdrive margin at tt is 7.85 dB against 7.87 dB before the redraw.
+   The overdrive deck now also runs to its end at fast_hot and
+   fast_slowpass (``make crossings``), where it had stopped with "timestep
+   too small".

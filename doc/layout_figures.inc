@@ -19,15 +19,15 @@
    * - ``flat_fwd``
      - at most 3 dB
      - 0.699 / 1.18 (slow_cold)
-     - 1.53 / 1.85 (slow_cold)
+     - 1.52 / 1.85 (slow_cold)
    * - ``s11_fwd``
      - at most -7 dB
      - -15.9 / -15.6 (slow_cold)
-     - -16.2 / -14.9 (fast_cold)
+     - -16.6 / -15.2 (fast_cold)
    * - ``s22_fwd``
      - at most -7 dB
      - -17.7 / -16.8 (fast_cold)
-     - -21.2 / -19.4 (slow_hot)
+     - -21.2 / -19.5 (slow_hot)
    * - ``s12_fwd``
      - at most -30 dB
      - -67.1 / -65 (slow_cold)
@@ -39,15 +39,15 @@
    * - ``k_rev``
      - at least 1
      - 9.52 / 8.06 (slow_cold)
-     - 9.9 / 8.48 (slow_cold)
+     - 9.9 / 8.47 (slow_cold)
    * - ``p1db_fwd``
      - at least -15 dBm
      - -0.655 / -2.79 (slow_cold)
-     - -2 / -4.37 (slow_cold)
+     - -1.98 / -4.35 (slow_cold)
    * - ``p1db_rev``
      - at least -15 dBm
      - -0.655 / -2.79 (slow_cold)
-     - -2 / -4.37 (slow_cold)
+     - -1.98 / -4.36 (slow_cold)
    * - ``vc_peak``
      - at most 1.6 V
      - 1.39 / 1.46 (fast_cold)

@@ -14,34 +14,34 @@
      - Model
    * - tt
      - 16.28 dB
-     - 16.24 dB
-     - 16.32 dB
-     - 16.28 dB
-     - 0.037 dB
+     - 16.30 dB
+     - 16.33 dB
+     - 16.35 dB
+     - 0.022 dB
      - 29.1 mA
      - 29.1 mA
    * - slow_cold
+     - 14.78 dB
      - 14.77 dB
-     - 14.70 dB
+     - 14.82 dB
      - 14.81 dB
-     - 14.74 dB
-     - 0.075 dB
+     - 0.011 dB
      - 23.4 mA
      - 23.4 mA
    * - slow_hot
      - 14.39 dB
-     - 14.28 dB
+     - 14.35 dB
      - 14.43 dB
-     - 14.32 dB
-     - 0.107 dB
+     - 14.39 dB
+     - 0.044 dB
      - 34.1 mA
      - 34.1 mA
    * - fast_cold
      - 17.86 dB
-     - 17.87 dB
-     - 17.91 dB
-     - 17.93 dB
-     - 0.015 dB
+     - 17.94 dB
+     - 17.92 dB
+     - 17.99 dB
+     - 0.070 dB
      - 24.8 mA
      - 24.8 mA
 

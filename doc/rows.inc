@@ -13,14 +13,14 @@
    * - bdcell_vc_peak
      - bdcell
      - 1.297 V
-     - 1.366 V
+     - 1.367 V
      - fast_cold
      - at most 1.6 V
      - extracted
    * - bdcell_gm_spread
      - bdcell
-     - 0.01792
-     - 0.01792
+     - 0.01796
+     - 0.01796
      - tt, sigma/mean of 30 samples
      - at most 0.05
      - extracted
@@ -40,22 +40,22 @@
      - extracted
    * - boost_gm_spread
      - boost
-     - 0.01077
-     - 0.01077
+     - 0.01076
+     - 0.01076
      - tt, sigma/mean of 30 samples
      - at most 0.05
      - extracted
    * - p1db_fwd
      - compress
-     - -2 dBm
-     - -4.371 dBm
+     - -1.981 dBm
+     - -4.354 dBm
      - slow_cold
      - at least -15 dBm
      - extracted
    * - p1db_rev
      - compress
-     - -2 dBm
-     - -4.372 dBm
+     - -1.982 dBm
+     - -4.355 dBm
      - slow_cold
      - at least -15 dBm
      - extracted
@@ -89,44 +89,44 @@
      - model only
    * - match_gain_dir_levels
      - match
-     - 0.2268 dB
-     - 0.2573 dB
+     - 0.2386 dB
+     - 0.2704 dB
      - fast_cold dir_margin=0.3 sample 8
      - at most 1 dB
      - extracted
    * - match_phase_dir_levels
      - match
-     - 1.077 deg
-     - 1.106 deg
+     - 0.9166 deg
+     - 0.9683 deg
      - slow_hot dir_margin=0.3 sample 24
      - at most 10 deg
      - extracted
    * - match_gain
      - match
-     - 0.2268 dB
-     - 0.2574 dB
+     - 0.2387 dB
+     - 0.2705 dB
      - fast_cold sample 8
      - at most 1 dB
      - extracted
    * - match_phase
      - match
-     - 1.077 deg
-     - 1.107 deg
+     - 0.9167 deg
+     - 0.9685 deg
      - slow_hot sample 24
      - at most 10 deg
      - extracted
    * - model_gain
      - model
-     - 16.24 dB
-     - 14.28 dB
+     - 16.3 dB
+     - 14.35 dB
      - slow_hot
      - at least 9 dB
      - extracted
    * - model_s21
      - model
-     - 0.03697 dB
-     - 0.1071 dB
-     - slow_hot
+     - 0.0224 dB
+     - 0.07035 dB
+     - fast_cold
      - at most 0.5 dB
      - extracted
    * - nf_fwd
@@ -145,8 +145,8 @@
      - extracted
    * - overdrive_margin
      - overdrive
-     - 7.865 dB
-     - 6.177 dB
+     - 7.85 dB
+     - 6.159 dB
      - fast_cold
      - at least 6 dB
      - extracted
@@ -159,50 +159,50 @@
      - extracted
    * - s21_rev
      - sparam
-     - 16.32 dB
+     - 16.33 dB
      - 14.43 dB
      - slow_hot
      - at least 9 dB
      - extracted
    * - flat_fwd
      - sparam
-     - 1.527 dB
-     - 1.854 dB
+     - 1.515 dB
+     - 1.85 dB
      - slow_cold
      - at most 3 dB
      - extracted
    * - flat_rev
      - sparam
-     - 1.525 dB
-     - 1.851 dB
+     - 1.513 dB
+     - 1.846 dB
      - slow_cold
      - at most 3 dB
      - extracted
    * - s11_fwd
      - sparam
-     - -16.23 dB
-     - -14.85 dB
+     - -16.61 dB
+     - -15.16 dB
      - fast_cold
      - at most -7 dB
      - extracted
    * - s22_fwd
      - sparam
-     - -21.15 dB
-     - -19.45 dB
+     - -21.18 dB
+     - -19.5 dB
      - slow_hot
      - at most -7 dB
      - extracted
    * - s11_rev
      - sparam
-     - -16.26 dB
-     - -14.88 dB
+     - -16.67 dB
+     - -15.22 dB
      - fast_cold
      - at most -7 dB
      - extracted
    * - s22_rev
      - sparam
-     - -21.18 dB
-     - -19.48 dB
+     - -21.21 dB
+     - -19.53 dB
      - slow_hot
      - at most -7 dB
      - extracted
@@ -215,22 +215,22 @@
      - extracted
    * - s12_rev
      - sparam
-     - -72.81 dB
+     - -72.82 dB
      - -68.27 dB
      - slow_hot
      - at most -30 dB
      - extracted
    * - k_fwd
      - sparam
-     - 9.944
-     - 8.51
+     - 9.939
+     - 8.506
      - slow_cold
      - at least 1
      - extracted
    * - k_rev
      - sparam
-     - 9.903
-     - 8.479
+     - 9.898
+     - 8.475
      - slow_cold
      - at least 1
      - extracted
@@ -271,8 +271,8 @@
      - extracted
    * - s21_tempco
      - tempco
-     - 0.2095 dB
-     - 0.3846 dB
+     - 0.2099 dB
+     - 0.3851 dB
      - slow_cold, slow_hot
      - at most 1.5 dB
      - extracted

@@ -120,7 +120,9 @@ proc row {slots v base_from base_to} {
     dummy $last $v
 
     # tie the shared rings along their bottom edge down to the ground bus
-    rect psc [expr {$first - 3.08}] [expr {$v - 3.06}] [expr {$last + 3.08}] [expr {$v - 2.7}]
+    # The tie row keeps 0.22 um from the emitter landings below it, the
+    # Metal1 space beside a line wider than 0.3 um.
+    rect psc [expr {$first - 3.08}] [expr {$v - 3.02}] [expr {$last + 3.08}] [expr {$v - 2.7}]
     rect m1 [expr {$first - 3.15}] [expr {$v - 5.6}] [expr {$last + 3.15}] [expr {$v - 4.88}]
     foreach u $slots {
         foreach side {-2.9 2.9} {
@@ -133,8 +135,10 @@ proc row {slots v base_from base_to} {
     set bus_from [expr {[lindex $slots 1] - 2.2}]
     set bus_to [expr {[lindex $slots end-1] + 2.2}]
     rect m1 $base_from [expr {$v - 1.9}] $base_to [expr {$v - 1.02}]
+    # The collector bus keeps 0.24 um of Metal2 space from the units' base
+    # plates, the space beside a line wider than 0.39 um.
     rect m1 $bus_from [expr {$v + 1.01}] $bus_to [expr {$v + 1.9}]
-    rect m2 $bus_from [expr {$v + 1.0}] $bus_to [expr {$v + 2.9}]
+    rect m2 $bus_from [expr {$v + 1.01}] $bus_to [expr {$v + 2.9}]
 }
 
 # Draw a row's ground rail under its ballasts

@@ -102,8 +102,10 @@ foreach u [lrange $slots 1 end-1] {unit $u $row_v}
 dummy $last $row_v
 
 # tie the rings and land every ballast on the vss rail
-# 2 mA (2.6 mA at fast_hot) over 35 um of Metal1 and a Via1 array
-rect psc [expr {$first - 3.08}] [expr {$row_v - 3.06}] [expr {$last + 3.08}] [expr {$row_v - 2.7}]
+# 2 mA (2.6 mA at fast_hot) over 35 um of Metal1 and a Via1 array. The tie
+# row and the collector bus keep the gain cells' spaces from the emitter
+# landings and the base plates.
+rect psc [expr {$first - 3.08}] [expr {$row_v - 3.02}] [expr {$last + 3.08}] [expr {$row_v - 2.7}]
 foreach u $slots {
     foreach side {-2.9 2.9} {
         set x [expr {$u + $side}]
@@ -119,7 +121,7 @@ rect m1 [expr {$base_tap - 0.5}] [expr {$row_v - 1.9}] [expr {[lindex $slots end
 set bus_from [expr {[lindex $slots 1] - 2.2}]
 set bus_to [expr {[lindex $slots end-1] + 2.2}]
 rect m1 $bus_from [expr {$row_v + 1.01}] $bus_to [expr {$row_v + 1.9}]
-rect m2 $bus_from [expr {$row_v + 1.0}] $bus_to [expr {$row_v + 2.9}]
+rect m2 $bus_from [expr {$row_v + 1.01}] $bus_to [expr {$row_v + 2.9}]
 
 # join the collector bus to the iref bus either side of the rt drop
 foreach {x1 x2} [list $bus_from [expr {$centre - 1.5}] [expr {$centre + 1.5}] $bus_to] {
@@ -284,21 +286,31 @@ both m3 0.6 [expr {$tap_low - 0.1}] 2.2 $height
 both via2 0.8 [expr {$rail_low + 0.2}] 2.0 [expr {$height - 0.2}]
 
 # place the line capacitors CDF and CDR upright, gate bars at the bottom
-set cap_x [list 6.63 18.21 29.79 41.37]
+# The second pair stands 0.4 um further in, so that a substrate tie fits
+# between the pairs.
+set cap_x [list 6.63 18.21 30.19 41.77]
 foreach x $cap_x {
     twin $cap 180 $x $cap_y
 }
 
 # tie the capacitor sources and drains to vss along the top and side edges
-# The side ties keep the outer capacitors within the 20 um latch-up distance
-# of a substrate tie.
+# Every part of each capacitor lies within 20 um of a substrate tie (the
+# latch-up distance): a tie runs up each side edge, one between the pairs
+# and one beside the inner capacitor, 0.26 um clear of their Activ, so that
+# none is more than 12 um from a tie.
 rect m1 0.1 [expr {$height - 0.58}] [expr {$width - 0.1}] [expr {$height - 0.08}]
+set pair_tie [expr {([lindex $cap_x 1] + [lindex $cap_x 2]) / 2}]
+set inner_tie [expr {[lindex $cap_x end] + 5.53 + 0.46}]
 both psubdiff 0.1 [expr {$cap_y - 24.9}] 0.5 [expr {$height - 0.23}]
 both psc 0.15 [expr {$cap_y - 24.85}] 0.45 [expr {$height - 0.28}]
+both psubdiff [expr {$pair_tie - 0.2}] [expr {$cap_y - 24.9}] [expr {$pair_tie + 0.2}] [expr {$height - 0.23}]
+both psc [expr {$pair_tie - 0.15}] [expr {$cap_y - 24.85}] [expr {$pair_tie + 0.15}] [expr {$height - 0.28}]
+both psubdiff [expr {$inner_tie - 0.2}] $tie_low [expr {$inner_tie + 0.2}] [expr {$height - 0.23}]
+both psc [expr {$inner_tie - 0.15}] [expr {$tie_low + 0.05}] [expr {$inner_tie + 0.15}] [expr {$height - 0.28}]
 
 # tie strip between the capacitors for the inverter NMOS and the MTR gate
-rect psubdiff [expr {$centre - 7.5}] $tie_low [expr {$centre + 7.5}] $tie_high
-rect psc [expr {$centre - 7.3}] [expr {$tie_low + 0.05}] [expr {$centre + 7.3}] [expr {$tie_high - 0.05}]
+rect psubdiff [expr {$inner_tie - 0.2}] $tie_low [expr {2 * $centre - $inner_tie + 0.2}] $tie_high
+rect psc [expr {$inner_tie - 0.15}] [expr {$tie_low + 0.05}] [expr {2 * $centre - $inner_tie + 0.15}] [expr {$tie_high - 0.05}]
 both m1 [expr {[lindex $cap_x end] + 5.25}] [expr {$tie_low + 0.05}] [expr {$centre - 7.2}] [expr {$tie_high - 0.05}]
 rect m1 [expr {$centre - 1.0}] [expr {$tie_low + 0.05}] [expr {$centre + 1.0}] [expr {$height - 0.08}]
 

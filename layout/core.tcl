@@ -27,6 +27,9 @@ set gap_high 14.0
 set margin 10.0
 set edge 8.0
 set riser 6.0
+# TopMetal2 lines that run side by side for over 50 um keep 5 um apart
+# where either is wider than 5 um (the kit's wide-line space)
+set wide_gap 5.0
 
 # band origins
 set y_b $margin
@@ -46,8 +49,8 @@ set x_oa0 [expr {$x_dca + $width(dcblock) / 2}]
 set x_oa1 [expr {$x_a1 + $width(bdcell) / 2}]
 set x_oa2 [expr {$x_a2 + $width(bdcell) / 2}]
 set x_x [expr {$x_boost + $width(boost) / 4}]
-set column_oa1 [expr {$x_oa2 - 9}]
-set column_oa0 [expr {$x_oa2 - 18}]
+set column_oa1 [expr {$x_oa2 - 11}]
+set column_oa0 [expr {$x_oa2 - 22}]
 set x_toa [expr {$column_oa0 - $riser / 2 - 2.5 - $width(term)}]
 set x_tia [expr {$column_oa1 - $riser / 2 - 4.5 - $width(term)}]
 set x_oa3 [expr {$x_toa + $width(term) / 2}]
@@ -142,8 +145,8 @@ stack [expr {$x_ia0 - $half}] [expr {$margin / 2 - $half}] [expr {$x_ia0 + $half
 both m7 [expr {$x_ia0 - $half}] 0 [expr {$x_ia0 + $half}] [expr {$margin / 2 + $half}]
 
 # Outer risers: oa2 rises straight, oa1 runs on TopMetal1 above the
-# distributed cells and oa0 above the boost's top, each to its column over
-# the decap's end, clear of the outer-line termination.
+# distributed cells and oa0 above the boost's top, each to its column at
+# the decap's end, wide_gap apart and clear of the outer-line termination.
 set top_bd [expr {$y_m + $height(bdcell)}]
 set top_dc [expr {$y_m + $height(dcblock)}]
 set jog1_low [expr {$top_bd + 3}]
@@ -214,7 +217,8 @@ both via3 [expr {$x_feed - 1.3}] [expr {$y_m + 6.2}] [expr {$x_feed + 1.3}] [exp
 # joins to TopMetal2 straps. Currents are at fast_hot with every unit on
 # (44 mA in all), against 16 mA/um for TopMetal2 and 10 mA a TopVia2 cut;
 # each strip joint has tens of cuts. Straps are at most 26 um wide, so that no
-# TopMetal2 needs a slit (30 um).
+# TopMetal2 needs a slit (30 um), and keep wide_gap from each other and from
+# the risers.
 # Band M: one strap along the bottom of the gain cells carries their 12 to
 # 20 mA of emitter current to the straps of bands B and T.
 set bar_high [expr {$y_m + 26}]
@@ -225,20 +229,22 @@ foreach x [list $x_a1 $x_a2] {
 }
 topvia [expr {$x_boost + 0.5}] $y_m -0.5 [expr {$y_m + 3}]
 
-# The reference's ground: one 20 um strap from the bias cell's vss strip up
-# to the band M strap under the boost. Nothing else returns through it, so
-# the reference sees the ground of the gain units.
-both m7 -10 $y_b 0 $y_m                              ;# 2.6 mA, 0.13 mA/um
-topvia -10 $y_b 0 [expr {$y_b + 3}]
+# The reference's ground: one strap from the bias cell's vss strip up to the
+# band M strap under the boost, 18.65 um wide to keep wide_gap from the x and
+# y risers. Nothing else returns through it, so the reference sees the
+# ground of the gain units.
+set x_ref [expr {$x_x + $half + $wide_gap}]
+both m7 $x_ref $y_b 0 $y_m                           ;# 2.6 mA, 0.14 mA/um
+topvia $x_ref $y_b 0 [expr {$y_b + 3}]
 
 # Band B: straps from band M down over the inner-line termination to the
 # bottom edge, each 26 um or less and clear of ia0 and the ia columns
 set tia_rail [expr {$y_b + $height(term) - 3}]
-set strap_right [expr {$column_oa1 - $half - 4.5}]
+set strap_right [expr {$column_oa1 - $half - $wide_gap}]
 set straps [list [expr {$x_tia + 2}] [expr {$x_kia - $half - 3}] \
     [expr {$x_kia + $half + 3}] [expr {$x_ia0 - $half - 3}] \
-    [expr {$x_ia0 + $half + 3}] [expr {$x_ia0 + $half + 29}] \
-    [expr {$x_ia0 + $half + 32}] $strap_right]
+    [expr {$x_ia0 + $half + 3}] [expr {$x_ia0 + $half + 27}] \
+    [expr {$x_ia0 + $half + 27 + $wide_gap}] $strap_right]
 foreach {x1 x2} $straps {
     if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
     both m7 $x1 0 $x2 $y_m                           ;# 11 mA at most, 0.4 mA/um
@@ -254,11 +260,11 @@ both m7 $x_left [expr {$y_m - 8}] $x_bar $y_m
 # keep vss off the rfa plate, and a link above the DC block joins them.
 set toa_rail $y_t
 set link_low [expr {$top_dc + 1}]
-set columns_left [expr {$column_oa0 - $half - 3}]
+set columns_left [expr {$column_oa0 - $half - $wide_gap}]
 set straps [list [expr {$x_toa + 2}] [expr {$x_koa - $half - 3}] \
     [expr {$x_koa + $half + 3}] [expr {$x_oa3 - $half - 3}] \
-    [expr {$x_oa3 + $half + 3}] [expr {$x_oa3 + $half + 29}] \
-    [expr {$x_oa3 + $half + 32}] $columns_left]
+    [expr {$x_oa3 + $half + 3}] [expr {$x_oa3 + $half + 27}] \
+    [expr {$x_oa3 + $half + 27 + $wide_gap}] $columns_left]
 foreach {x1 x2} $straps {
     if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
     set y1 [expr {$x1 < $x_dca + $width(dcblock) + 2 ? $link_low : $bar_high - 1}]
@@ -267,29 +273,31 @@ foreach {x1 x2} $straps {
 }
 both m7 $x_left $link_low $columns_left [expr {$link_low + 6}]
 
-# over the decap the vss straps stop short of its vdd strip
+# over the decap the vss straps stop short of its vdd strip; the inner pair
+# keeps wide_gap across the axis
 set decap_top [expr {$y_t + $height(decap)}]
-set x_inner [expr {$x_oa2 + $half + 3}]
-foreach {x1 x2} [list $x_inner [expr {$x_inner + 26}] [expr {$x_inner + 29}] -1.5] {
-    if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
+set x_inner [expr {$x_oa2 + $half + $wide_gap}]
+set x_centre [expr {$x_inner + 26 + $wide_gap}]
+set decap_straps [list $x_inner [expr {$x_inner + 26}] \
+    $x_centre [expr {min($x_centre + 26, -$wide_gap / 2)}]]
+foreach {x1 x2} $decap_straps {
     both m7 $x1 $bar_high $x2 [expr {$decap_top - 6}]
     topvia $x1 $y_t $x2 [expr {$y_t + 3}]
 }
 
 # the boost's upper rows land on a second strip along its top edge
 set boost_top [expr {$y_m + $height(boost)}]
-topvia [expr {$x_inner + 29}] [expr {$boost_top - 4}] [expr {$x_inner + 55}] $boost_top
+topvia $x_centre [expr {$boost_top - 4}] [lindex $decap_straps end] $boost_top
 
 # vdd: straps from the decap's top strip to the top edge, and from the
 # bias cell's top strip down to the bottom edge beside the x riser
-foreach {x1 x2} [list $x_inner [expr {$x_inner + 26}] [expr {$x_inner + 29}] -1.5] {
-    if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
+foreach {x1 x2} $decap_straps {
     both m7 $x1 [expr {$decap_top - 3.5}] $x2 $y_top
     topvia $x1 [expr {$decap_top - 3}] $x2 $decap_top
 }
 set bias_top [expr {$y_b + $height(bias)}]
-set vdd_x1 [expr {$x_x - $half - 26 - 5}]
-set vdd_x2 [expr {$x_x - $half - 5}]
+set vdd_x1 [expr {$x_x - $half - 26 - $wide_gap}]
+set vdd_x2 [expr {$x_x - $half - $wide_gap}]
 both m7 $vdd_x1 0 $vdd_x2 $bias_top                  ;# under 1 mA
 topvia $vdd_x1 [expr {$bias_top - 3}] $vdd_x2 $bias_top
 

@@ -13,7 +13,7 @@ CAUDA is a switchless bidirectional amplifier for the 7 to 13 GHz element path o
 
 Every gain device is built from one unit, an npn13G2 with Nx = 1 at 0.5 mA behind its own 44 ohm rppd ballast. The inward device of a cell has 12 units and carries the gain, the outward device has 7 units and is sized for the collector peak, and the boost has 16 units each way. Each line reaches VDD through a 5 nH choke at its terminated end and a 9.9 ohm feed resistor in its termination cell, which holds the line 70 to 120 mV below VDD, so that the collector swing past compression stays clear of 1.6 V. Each tap's padding capacitor is 100 fF less the wiring that the drawn core puts on the tap. The lines and chokes are lumped inductors with a Q of 10 at 10 GHz, outside the active core.
 
-The active core is drawn in Magic as one cell, mirror-symmetric about the boost, in 444 by 251 um (111,390 um2, from the LVS of `signoff/core.toml`). Every leaf lands its vss and vdd on TopMetal1 strips, and TopMetal2 straps at most 26 um wide join them to vss pins on all four edges of the core and to vdd pins on its top and bottom edges, which the level above joins. Each ballast of the gain cells returns to its cell's strip through its own cuts into a via'd rail. The reference in the bias cell is a row of four gain units between two dummies, and it takes its ground from one strap that joins the gain cells' strap under the boost and carries nothing else. Every inductor node and every choke pin leaves on a TopMetal2 riser to a pin on the core's top or bottom edge, clear of the termination MIMs. Every capacitor plate reaches its line through via arrays, and every base resistor is 2 um wide and hangs from its coupling capacitor's tap, because the resistance extraction joins a device's bases at the resistor's end. The whole-amplifier benches simulate the core extracted with wiring capacitance, and the core's own configuration extracts it with wiring resistance too.
+The active core is drawn in Magic as one cell, mirror-symmetric about the boost, in 452 by 251 um (113,400 um2, from the LVS of `signoff/core.toml`). Every leaf lands its vss and vdd on TopMetal1 strips, and TopMetal2 straps at most 26 um wide, 5 um clear of each other and of the risers, join them to vss pins on all four edges of the core and to vdd pins on its top and bottom edges, which the level above joins. Each ballast of the gain cells returns to its cell's strip through its own cuts into a via'd rail. The reference in the bias cell is a row of four gain units between two dummies, and it takes its ground from one strap that joins the gain cells' strap under the boost and carries nothing else. Every inductor node and every choke pin leaves on a TopMetal2 riser to a pin on the core's top or bottom edge, clear of the termination MIMs. Every capacitor plate reaches its line through via arrays, and every base resistor is 2 um wide and hangs from its coupling capacitor's tap, because the resistance extraction joins a device's bases at the resistor's end. The whole-amplifier benches simulate the core extracted with wiring capacitance, and the core's own configuration extracts it with wiring resistance too.
 
 ![core layout](doc/core_layout.png)
 
@@ -25,43 +25,43 @@ The table is written by `make sim` from `signoff sim` runs of each bench at the 
 | Row | Bench | Figure | Typical | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | bdcell_vc_peak | bdcell | vc_peak_v | 1.297 | at most 1.6 | V | extracted |
-| bdcell_gm_spread | bdcell | gm_in_ms | 0.01792 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
+| bdcell_gm_spread | bdcell | gm_in_ms | 0.01796 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
 | mirror_error | bias | mirror_error_pct | 0.09683 | at most 6 | % | extracted |
 | bias_vc_rise | bias | vc_rise_v | 0.1449 | at most 0.16 | V | extracted |
-| boost_gm_spread | boost | gm_xy_ms | 0.01077 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
-| p1db_fwd | compress | p1db_fwd_dbm | -2 | at least -15 | dBm | extracted |
-| p1db_rev | compress | p1db_rev_dbm | -2 | at least -15 | dBm | extracted |
+| boost_gm_spread | boost | gm_xy_ms | 0.01076 (sigma/mean of 30 samples) | at most 0.05 |  | extracted |
+| p1db_fwd | compress | p1db_fwd_dbm | -1.981 | at least -15 | dBm | extracted |
+| p1db_rev | compress | p1db_rev_dbm | -1.982 | at least -15 | dBm | extracted |
 | vc_peak | compress | vc_peak_v | 1.348 | at most 1.6 | V | extracted |
 | function_tt | function | gain_min_db | 16.27 | at least 9 | dB | extracted |
 | function | function | gain_min_db | 16.27 | at least 9 | dB | extracted |
 | ind_q | ind | q_10g | 10 | at least 9.99 and at most 10.01 |  | model only |
-| match_gain | match | s21_delta_db | 0.2268 (worst of 30 samples) | at most 1 | dB | extracted |
-| match_phase | match | s21_delta_deg | 1.077 (worst of 30 samples) | at most 10 | deg | extracted |
-| match_gain_dir_levels | match | s21_delta_db | 0.2268 (worst of 30 samples) | at most 1 | dB | extracted |
-| match_phase_dir_levels | match | s21_delta_deg | 1.077 (worst of 30 samples) | at most 10 | deg | extracted |
-| model_s21 | model | s21_error_db | 0.03697 | at most 0.5 | dB | extracted |
-| model_gain | model | model_s21_min_db | 16.24 | at least 9 | dB | extracted |
+| match_gain | match | s21_delta_db | 0.2387 (worst of 30 samples) | at most 1 | dB | extracted |
+| match_phase | match | s21_delta_deg | 0.9167 (worst of 30 samples) | at most 10 | deg | extracted |
+| match_gain_dir_levels | match | s21_delta_db | 0.2386 (worst of 30 samples) | at most 1 | dB | extracted |
+| match_phase_dir_levels | match | s21_delta_deg | 0.9166 (worst of 30 samples) | at most 10 | deg | extracted |
+| model_s21 | model | s21_error_db | 0.0224 | at most 0.5 | dB | extracted |
+| model_gain | model | model_s21_min_db | 16.3 | at least 9 | dB | extracted |
 | nf_fwd | noise | nf_fwd_db | 6.599 | at most 6 (stretch) | dB | extracted |
 | nf_rev | noise | nf_rev_db | 6.592 | at most 6 (stretch) | dB | extracted |
-| overdrive_margin | overdrive | overdrive_margin_db | 7.865 | at least 6 | dB | extracted |
+| overdrive_margin | overdrive | overdrive_margin_db | 7.85 | at least 6 | dB | extracted |
 | s21_fwd | sparam | s21_fwd_db | 16.28 | at least 9 | dB | extracted |
-| s21_rev | sparam | s21_rev_db | 16.32 | at least 9 | dB | extracted |
-| flat_fwd | sparam | ripple_fwd_db | 1.527 | at most 3 | dB | extracted |
-| flat_rev | sparam | ripple_rev_db | 1.525 | at most 3 | dB | extracted |
-| s11_fwd | sparam | s11_fwd_db | -16.23 | at most -7 | dB | extracted |
-| s22_fwd | sparam | s22_fwd_db | -21.15 | at most -7 | dB | extracted |
-| s11_rev | sparam | s11_rev_db | -16.26 | at most -7 | dB | extracted |
-| s22_rev | sparam | s22_rev_db | -21.18 | at most -7 | dB | extracted |
+| s21_rev | sparam | s21_rev_db | 16.33 | at least 9 | dB | extracted |
+| flat_fwd | sparam | ripple_fwd_db | 1.515 | at most 3 | dB | extracted |
+| flat_rev | sparam | ripple_rev_db | 1.513 | at most 3 | dB | extracted |
+| s11_fwd | sparam | s11_fwd_db | -16.61 | at most -7 | dB | extracted |
+| s22_fwd | sparam | s22_fwd_db | -21.18 | at most -7 | dB | extracted |
+| s11_rev | sparam | s11_rev_db | -16.67 | at most -7 | dB | extracted |
+| s22_rev | sparam | s22_rev_db | -21.21 | at most -7 | dB | extracted |
 | s12_fwd | sparam | s12_fwd_db | -72.82 | at most -30 | dB | extracted |
-| s12_rev | sparam | s12_rev_db | -72.81 | at most -30 | dB | extracted |
-| k_fwd | sparam | k_fwd_min | 9.944 | at least 1 |  | extracted |
-| k_rev | sparam | k_rev_min | 9.903 | at least 1 |  | extracted |
+| s12_rev | sparam | s12_rev_db | -72.82 | at most -30 | dB | extracted |
+| k_fwd | sparam | k_fwd_min | 9.939 | at least 1 |  | extracted |
+| k_rev | sparam | k_rev_min | 9.898 | at least 1 |  | extracted |
 | idd | supply | idd_ma | 29.14 | at most 64 | mA | extracted |
 | iref_headroom | supply | iref_headroom_v | 0.3265 | at least 0.15 | V | extracted |
 | mirror_error_dir_levels | supply | mirror_error_pct | 0.0944 | at most 6 | % | extracted |
 | switchover | switchover | settle_ns | 17 | at most 100 (stretch) | ns | extracted |
 | switch_vc_peak | switchover | vc_switch_peak_v | 1.267 | at most 1.6 | V | extracted |
-| s21_tempco | tempco | s21_drift_db | 0.2095 | at most 1.5 | dB | extracted |
+| s21_tempco | tempco | s21_drift_db | 0.2099 | at most 1.5 | dB | extracted |
 | unit_current | units | unit_error_pct | 0.3013 | at most 3 | % | extracted |
 <!-- end of results -->
 
