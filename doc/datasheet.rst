@@ -347,10 +347,10 @@ is smaller: 6.02 dB at 1.14 V, and 3.26 dB at 1.26 V, which fails the 6 dB
 of the overdrive row (overdrive bench run once outside CI at each supply,
 capacitance extraction). The table rates the sign-off corners only, and a
 fast part at 85 C reaches 1.6 V at a lower input than the slow_hot row
-(-10.2 dBm at 1.14 V and -12.9 dBm at 1.26 V, see Corner crossings). The margin rests on the feed resistors, which hold each
-line below VDD by its collector current times 9.9 ohm. Note that the
-minimum BVceo is 1.4 V, so the margin to the device's own limit is smaller
-at the worst process.
+(-10.2 dBm at 1.14 V and -12.9 dBm at 1.26 V, see Corner crossings). The
+margin rests on the feed resistors, which hold each line below VDD by its
+collector current times 9.9 ohm. Note that the minimum BVceo is 1.4 V, so
+the margin to the device's own limit is smaller at the worst process.
 
 Devices
 -------

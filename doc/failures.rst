@@ -592,8 +592,9 @@ Cause
 Fix
    The compress and overdrive decks give every node 1 nS to ground
    (``rshunt=1e9``), as the bdcell and boost decks do. All four runs then
-   converge (``signoff sim`` of each bench at tt and slow_hot), and the
-   overdrive margin at tt is 7.85 dB against 7.87 dB before the redraw.
+   converge (``signoff sim`` of each bench at tt and slow_hot, capacitance
+   extraction), and the overdrive margin at tt is 7.85 dB against 7.87 dB
+   before the redraw.
    The overdrive deck now also runs to its end at fast_hot and
    fast_slowpass (``make crossings``), where it had stopped with "timestep
    too small".

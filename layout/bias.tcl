@@ -296,11 +296,13 @@ foreach x $cap_x {
 # tie the capacitor sources and drains to vss along the top and side edges
 # Every part of each capacitor lies within 20 um of a substrate tie (the
 # latch-up distance): a tie runs up each side edge, one between the pairs
-# and one beside the inner capacitor, 0.26 um clear of their Activ, so that
+# and one beside the inner capacitor, tie_clear from their Activ, so that
 # none is more than 12 um from a tie.
 rect m1 0.1 [expr {$height - 0.58}] [expr {$width - 0.1}] [expr {$height - 0.08}]
+set cap_half 5.53   ;# half the capacitor's Activ width
+set tie_clear 0.26  ;# tie Activ to capacitor Activ
 set pair_tie [expr {([lindex $cap_x 1] + [lindex $cap_x 2]) / 2}]
-set inner_tie [expr {[lindex $cap_x end] + 5.53 + 0.46}]
+set inner_tie [expr {[lindex $cap_x end] + $cap_half + $tie_clear + 0.2}]
 both psubdiff 0.1 [expr {$cap_y - 24.9}] 0.5 [expr {$height - 0.23}]
 both psc 0.15 [expr {$cap_y - 24.85}] 0.45 [expr {$height - 0.28}]
 both psubdiff [expr {$pair_tie - 0.2}] [expr {$cap_y - 24.9}] [expr {$pair_tie + 0.2}] [expr {$height - 0.23}]

@@ -121,7 +121,10 @@ centre decap $y_t
 
 # Inner risers: each inner tap drops on Metal3 into the gap below band M,
 # where a stack lifts it. ia1 runs on TopMetal1 to its column beside ia2,
-# so that neither crosses the inner-line termination.
+# so that neither crosses the inner-line termination. Pin to the devices
+# fed, with the leaves' own stacks and buses (make risers, core extracted
+# with wiring resistance): ia0 0.89, ia1 1.10, ia2 1.04 and x 1.39 ohm,
+# against 0.5 ohm and on the pending list.
 set jog_low [expr {$y_m - $gap_low + 2.5}]
 set jog_high [expr {$y_m - 2.5}]
 set half [expr {$riser / 2}]
@@ -147,6 +150,8 @@ both m7 [expr {$x_ia0 - $half}] 0 [expr {$x_ia0 + $half}] [expr {$margin / 2 + $
 # Outer risers: oa2 rises straight, oa1 runs on TopMetal1 above the
 # distributed cells and oa0 above the boost's top, each to its column at
 # the decap's end, wide_gap apart and clear of the outer-line termination.
+# Pin to the devices fed (make risers, as above): oa0 0.86, oa1 0.93,
+# oa2 0.91 and oa3 0.87 ohm.
 set top_bd [expr {$y_m + $height(bdcell)}]
 set top_dc [expr {$y_m + $height(dcblock)}]
 set jog1_low [expr {$top_bd + 3}]
@@ -177,7 +182,8 @@ both m7 [expr {$x_oa3 - $half}] [expr {$top_t + 1}] [expr {$x_oa3 + $half}] $y_t
 # Feed risers: each term's feed pin lifts straight to TopMetal2 and runs
 # to the nearer edge. The choke current crosses it, 19 mA at most.
 # The term's own Via2 and Via3 join its pin plates, so the lift starts at
-# Via4, which keeps the two arrays off each other's grid.
+# Via4, which keeps the two arrays off each other's grid. Each choke pin
+# reads 1.19 ohm to its feed resistor (make risers, as above).
 proc lift {x y1 y2} {
     global half
     foreach layer {m4 m5 m6 m7} {both $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
@@ -247,7 +253,7 @@ set straps [list [expr {$x_tia + 2}] [expr {$x_kia - $half - 3}] \
     [expr {$x_ia0 + $half + 27 + $wide_gap}] $strap_right]
 foreach {x1 x2} $straps {
     if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
-    both m7 $x1 0 $x2 $y_m                           ;# 11 mA at most, 0.4 mA/um
+    both m7 $x1 0 $x2 $y_m                           ;# 11 mA at most, 1.5 mA/um at 7.6 um
     topvia $x1 $tia_rail $x2 [expr {$tia_rail + 3}]
 }
 
@@ -268,7 +274,7 @@ set straps [list [expr {$x_toa + 2}] [expr {$x_koa - $half - 3}] \
 foreach {x1 x2} $straps {
     if {$x2 - $x1 > 26} {set x2 [expr {$x1 + 26}]}
     set y1 [expr {$x1 < $x_dca + $width(dcblock) + 2 ? $link_low : $bar_high - 1}]
-    both m7 $x1 $y1 $x2 $y_top                       ;# 11 mA at most, 0.4 mA/um
+    both m7 $x1 $y1 $x2 $y_top                       ;# 11 mA at most, 1.5 mA/um at 7.6 um
     topvia $x1 $toa_rail $x2 [expr {$toa_rail + 3}]
 }
 both m7 $x_left $link_low $columns_left [expr {$link_low + 6}]
@@ -281,7 +287,7 @@ set x_centre [expr {$x_inner + 26 + $wide_gap}]
 set decap_straps [list $x_inner [expr {$x_inner + 26}] \
     $x_centre [expr {min($x_centre + 26, -$wide_gap / 2)}]]
 foreach {x1 x2} $decap_straps {
-    both m7 $x1 $bar_high $x2 [expr {$decap_top - 6}]
+    both m7 $x1 $bar_high $x2 [expr {$decap_top - 6}]   ;# 44 mA at most, 1.7 mA/um
     topvia $x1 $y_t $x2 [expr {$y_t + 3}]
 }
 
@@ -292,7 +298,7 @@ topvia $x_centre [expr {$boost_top - 4}] [lindex $decap_straps end] $boost_top
 # vdd: straps from the decap's top strip to the top edge, and from the
 # bias cell's top strip down to the bottom edge beside the x riser
 foreach {x1 x2} $decap_straps {
-    both m7 $x1 [expr {$decap_top - 3.5}] $x2 $y_top
+    both m7 $x1 [expr {$decap_top - 3.5}] $x2 $y_top   ;# 44 mA at most, 1.7 mA/um
     topvia $x1 [expr {$decap_top - 3}] $x2 $decap_top
 }
 set bias_top [expr {$y_b + $height(bias)}]
